@@ -1,0 +1,77 @@
+LA1 limiting stage driven like the TIA output, loaded by LA2
+.include $ROOT/benches/slicer.inc
+
+* supplies
+vla1 vdd_la1 0 {vdd}
+vla2 vdd_la2 0 {vdd}
+vbuf vdd_buf 0 {vdd}
+vbench vdd_bench 0 {vdd}
+vslicer vdd_slicer 0 {vdd}
+
+* tail bias master, four units of 8u/0.26u at 100 uA
+ibias vdd_bench vbt dc 400u
+xmaster vbt vbt 0 0 sg13_lv_nmos w=32u l=0.26u ng=8
+cvbt vbt 0 20f
+
+* TIA-like source
+* 1 mA into 250 ohm per side sits close to the TIA output common mode at every corner.
+xsrcp vdd_bench inp 0 rppd w=2u l=1.66u b=0
+xsrcn vdd_bench inn 0 rppd w=2u l=1.66u b=0
+isigp inp 0 dc 1m ac 0.5
+isign inn 0 dc 1m ac 0.5 180
+cinp inp 0 10f
+cinn inn 0 10f
+
+* stage under test
+xla1 inp inn o1p o1n vbt vdd_la1 0 la_stage
+cw1p o1p 0 10f
+cw1n o1n 0 10f
+
+* load chain
+xla2 o1p o1n o2p o2n vbt vdd_la2 0 la_stage
+cw2p o2p 0 10f
+cw2n o2n 0 10f
+xbuf o2p o2n o3p o3n vbt vdd_buf 0 cml_buf
+cw3p o3p 0 25f
+cw3n o3n 0 25f
+xslicer o3p o3n vdd_slicer slicer
+
+.control
+set num_threads=1
+
+* operating point
+op
+let idd_ma = -i(vla1)*1000
+let vin_cm = (v(inp)+v(inn))/2
+let vout_cm = (v(o1p)+v(o1n))/2
+echo idd_ma = $&idd_ma
+echo vin_cm = $&vin_cm
+echo vout_cm = $&vout_cm
+let la2_vout_cm = (v(o2p)+v(o2n))/2
+echo la2_vout_cm = $&la2_vout_cm
+
+* small-signal gain and bandwidth
+ac dec 100 10meg 100g
+let gain_mag = mag((v(o1p)-v(o1n))/(v(inp)-v(inn)))
+meas ac gain find gain_mag at=100meg
+meas ac gain_peak max gain_mag
+let gain_cut = gain/sqrt(2)
+meas ac f3db when gain_mag=gain_cut fall=1
+let gain_db = 20*log10(gain)
+let peaking_db = 20*log10(gain_peak/gain)
+let bw_ghz = f3db/1e9
+echo gain_db = $&gain_db
+echo gain = $&gain
+echo peaking_db = $&peaking_db
+echo bw_ghz = $&bw_ghz
+
+* LA2 in the same chain
+let la2_mag = mag((v(o2p)-v(o2n))/(v(o1p)-v(o1n)))
+meas ac la2_gain find la2_mag at=100meg
+let la2_cut = la2_gain/sqrt(2)
+meas ac la2_f3db when la2_mag=la2_cut fall=1
+let la2_bw_ghz = la2_f3db/1e9
+echo la2_gain = $&la2_gain
+echo la2_bw_ghz = $&la2_bw_ghz
+.endc
+.end

@@ -1,0 +1,28 @@
+* Sitlume wake-up from power-down on a 1010 pattern
+.include $ROOT/benches/harness.inc
+.include $ROOT/benches/stim/photo_1010.inc
+.param awake=0
+vpdn pdn_src 0 pwl(0 {awake*vdd} 5n {awake*vdd} 5.05n {vdd})
+xphoto inp photo_1010
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn)
+
+* reference, active and settled from the operating point
+alterparam awake=1
+reset
+tran 1p 10n 0 2p
+let vd = v(outp) - v(outn)
+wrdata wake_ref.txt vd
+
+* power-down, released at 5 ns
+alterparam awake=0
+reset
+tran 1p 50n 0 2p
+let vd = v(outp) - v(outn)
+wrdata wake.txt vd
+.endc
+.end

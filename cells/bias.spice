@@ -1,0 +1,44 @@
+* Bias distribution, power-down decode and hold reference
+.subckt bias ibias pd_n pd en vcg vbn vbp vbt vdd vss
+
+* pd_n decode
+xinp pd pd_n vdd vdd sg13_lv_pmos w=2u l=0.13u
+xinn pd pd_n vss vss sg13_lv_nmos w=1u l=0.13u
+xiep en pd vdd vdd sg13_lv_pmos w=4u l=0.13u
+xien en pd vss vss sg13_lv_nmos w=2u l=0.13u
+
+* CG gate line driver, vdd when active
+* 40u PMOS keeps the line within 150 ohm of vdd and charges its 1 pF decap in a few ns
+xigp vcg pd vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8
+xign vcg pd vss vss sg13_lv_nmos w=4u l=0.13u
+
+* reference on the bench current
+* wide and long for a low Vsg, so the replica below keeps some Vds
+xmref vrp vrp vdd vdd sg13_lv_pmos w=160u l=0.5u ng=16
+* CG replica, one 3u finger of the 20 in each CG device
+xmrep vrp vdd ibias vss sg13_lv_nmos w=3u l=0.13u ng=1
+
+* 200 uA into the current-source master, 400 uA into the tail master
+* The mirror gates stay on the reference in power-down and switches in the drains cut the
+* current instead, so wake-up never waits for the reference to slew the large gate line.
+xmmcs dmcs vrp vdd vdd sg13_lv_pmos w=320u l=0.5u ng=32
+xsmcs dmcs pd vbn vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xmmbt dmbt vrp vdd vdd sg13_lv_pmos w=640u l=0.5u ng=64
+xsmbt dmbt pd vbt vdd sg13_lv_pmos w=16u l=0.13u ng=4
+
+* current-source master, 2 of the 20 fingers of each source
+xmcsm vbn vbn dcs vss sg13_lv_nmos w=8u l=0.26u ng=2
+xrcsm dcs vss vss rppd w=1u l=1.9u
+xscsd vbn pd vss vss sg13_lv_nmos w=2u l=0.13u
+
+* bleed master, 200 uA copy of the current-source master into 2 of 10 bleed fingers
+xmbls vbp vbn dbl vss sg13_lv_nmos w=8u l=0.26u ng=2
+xrbls dbl vss vss rppd w=1u l=1.9u
+xmblm vbp vbp vdd vdd sg13_lv_pmos w=9.6u l=0.13u ng=2
+xsblu vbp en vdd vdd sg13_lv_pmos w=2u l=0.13u
+
+* tail master, four 8u/0.26u units at 100 uA
+* 400 uA slews the 3 pF of tail gates in under 4 ns on wake-up
+xmbtm vbt vbt vss vss sg13_lv_nmos w=32u l=0.26u ng=8
+xsbtd vbt pd vss vss sg13_lv_nmos w=2u l=0.13u
+.ends

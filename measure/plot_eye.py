@@ -1,0 +1,42 @@
+"""Eye diagram of eye.txt over the last PRBS7 period, as a small PNG."""
+import sys
+
+import numpy as np
+
+from measure.eye import eye
+from measure.spice import MeasureError, read_waveform, run
+
+
+def main():
+    if len(sys.argv) != 3:
+        raise MeasureError("usage: python3 -m measure.plot_eye EYE_TXT OUT_PNG")
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    time, vd = read_waveform(sys.argv[1], "vd")
+    height, errors, delay, first = eye(time, vd)
+
+    # fold two UIs centred on the sampling instant
+    ui = 100e-12
+    start = first * ui + delay * 1e-12 - ui
+    stop = start + 127 * ui
+    grid = np.arange(start, stop, 1e-12)
+    wave = np.interp(grid, time, vd)
+    phase = (grid - start) % (2 * ui)
+    breaks = np.flatnonzero(np.diff(phase) < 0) + 1
+
+    figure, axes = plt.subplots(figsize=(4.5, 3.2), dpi=100)
+    for segment_phase, segment_wave in zip(np.split(phase, breaks), np.split(wave, breaks)):
+        axes.plot(segment_phase * 1e12, segment_wave * 1e3, color="tab:blue", linewidth=0.5)
+    axes.axvline(ui * 1e12, color="grey", linewidth=0.5)
+    axes.axhline(0, color="grey", linewidth=0.5)
+    axes.set_xlabel("time (ps)")
+    axes.set_ylabel("outp - outn (mV)")
+    axes.set_title(f"PRBS7, 10 Gb/s: height {height * 1e3:.0f} mV, {errors} errors", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(sys.argv[2])
+
+
+if __name__ == "__main__":
+    run(main)
