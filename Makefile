@@ -2,15 +2,25 @@ PYTHON ?= python3
 CONFIG := signoff/rx.toml
 CORNER ?= tt
 
-.PHONY: check test signoff stimulus eye sim clean
+.PHONY: check test signoff margins blocks stimulus eye sim clean
 
-check: test signoff
+CORNERS := tt,ss_cold,ss_hot,ss_hot_lowr,ff_hot
+
+check: test signoff margins blocks
 
 test:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
 	signoff run $(CONFIG)
+
+# worst saturation margin over the macro's devices at every corner
+margins:
+	signoff sim $(CONFIG) op --corner $(CORNERS) --out build/signoff/margins
+
+# each block alone, loaded by its next stage
+blocks:
+	signoff sim $(CONFIG) block_tia block_la block_buf --corner tt,ss_hot --out build/signoff/blocks
 
 stimulus:
 	$(PYTHON) -m measure.prbs

@@ -7,20 +7,23 @@ vbuf vdd_buf 0 {vdd}
 vbench vdd_bench 0 {vdd}
 vslicer vdd_slicer 0 {vdd}
 
-* tail bias master, four units of 8u/0.26u at 100 uA
+* tail bias master, eight 4u/0.13u fingers at 400 uA
 ibias vdd_bench vbt dc 400u
-xmaster vbt vbt 0 0 sg13_lv_nmos w=32u l=0.26u ng=8
+xmaster vbt vbt 0 0 sg13_lv_nmos w=32u l=0.13u ng=8
 cvbt vbt 0 20f
 
 * TIA-like source
-* 1 mA into 250 ohm per side sits close to the TIA output common mode at every corner.
-xsrcp vdd_bench inp 0 rppd w=2u l=1.66u b=0
-xsrcn vdd_bench inn 0 rppd w=2u l=1.66u b=0
-isigp inp 0 dc 1m ac 0.5
-isign inn 0 dc 1m ac 0.5 180
+* 250 ohm from a divider at 0.73 vdd sits within 25 mV of the TIA output common mode at every corner.
+* 35 fF with its wire matches the admittance of the TIA output node, peaking inductor included, from 1 to 4 GHz.
+xsrcp vdd_bench inp 0 rppd w=2u l=2.369u b=0
+xsnkp inp 0 0 rppd w=2u l=6.874u b=0
+xsrcn vdd_bench inn 0 rppd w=2u l=2.369u b=0
+xsnkn inn 0 0 rppd w=2u l=6.874u b=0
+isigp inp 0 dc 0 ac 0.5 pulse(0 -20u 100p 20p 20p 3n 6n)
+isign inn 0 dc 0 ac 0.5 180 pulse(0 20u 100p 20p 20p 3n 6n)
 iimbalance inn inp dc 0
-cinp inp 0 10f
-cinn inn 0 10f
+cinp inp 0 35f
+cinn inn 0 35f
 
 * driving stages
 xla1 inp inn o1p o1n vbt vdd_la 0 la_stage
@@ -62,6 +65,31 @@ echo gain_db = $&gain_db
 echo gain = $&gain
 echo peaking_db = $&peaking_db
 echo bw_ghz = $&bw_ghz
+
+* chain from the LA1 input
+let chain_mag = mag((v(o3p)-v(o3n))/(v(inp)-v(inn)))
+meas ac chain_gain find chain_mag at=100meg
+meas ac chain_peak max chain_mag
+let chain_cut = chain_gain/sqrt(2)
+meas ac chain_f3db when chain_mag=chain_cut fall=1
+let chain_bw_ghz = chain_f3db/1e9
+let chain_peaking_db = 20*log10(chain_peak/chain_gain)
+echo chain_gain = $&chain_gain
+echo chain_bw_ghz = $&chain_bw_ghz
+echo chain_peaking_db = $&chain_peaking_db
+
+* step response through the chain
+* A 10 mV differential step at the LA1 input keeps all three stages linear.
+tran 0.5p 1.6n
+let step3 = v(o3p)-v(o3n)
+meas tran s3_start find step3 at=90p
+meas tran s3_end find step3 at=1.5n
+meas tran s3_max max step3 from=100p to=1.5n
+meas tran s3_late_pp pp step3 from=0.6n to=1.5n
+let overshoot_pct = 100*(s3_max-s3_end)/(s3_end-s3_start)
+let ring_pct = 100*s3_late_pp/(s3_end-s3_start)
+echo overshoot_pct = $&overshoot_pct
+echo ring_pct = $&ring_pct
 
 * limiting swing
 * 0.6 mA of imbalance is 0.3 V at the LA1 input, which switches every stage fully.

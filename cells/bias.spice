@@ -15,8 +15,8 @@ xign vcg pd vss vss sg13_lv_nmos w=4u l=0.13u
 * reference on the bench current
 * wide and long for a low Vsg, so the replica below keeps some Vds
 xmref vrp vrp vdd vdd sg13_lv_pmos w=160u l=0.5u ng=16
-* CG replica, one 3u finger of the 20 in each CG device
-xmrep vrp vdd ibias vss sg13_lv_nmos w=3u l=0.13u ng=1
+* CG replica, one 2.25u finger of the 20 in each CG device
+xmrep vrp vdd ibias vss sg13_lv_nmos w=2.25u l=0.13u ng=1
 
 * 200 uA into the current-source master, 400 uA into the tail master
 * The mirror gates stay on the reference in power-down and switches in the drains cut the
@@ -37,8 +37,8 @@ xrbls dbl vss vss rppd w=1u l=1.9u
 xmblm vbp vbp vdd vdd sg13_lv_pmos w=9.6u l=0.13u ng=2
 xsblu vbp en vdd vdd sg13_lv_pmos w=2u l=0.13u
 
-* tail master, four 8u/0.26u units at 100 uA
-* 400 uA slews the 3 pF of tail gates in under 4 ns on wake-up
-xmbtm vbt vbt vss vss sg13_lv_nmos w=32u l=0.26u ng=8
+* tail master, eight 4u/0.13u fingers at 400 uA
+* 400 uA slews the 1.5 pF of tail gates in under 2 ns on wake-up
+xmbtm vbt vbt vss vss sg13_lv_nmos w=32u l=0.13u ng=8
 xsbtd vbt pd vss vss sg13_lv_nmos w=2u l=0.13u
 .ends

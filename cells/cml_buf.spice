@@ -2,13 +2,17 @@
 .subckt cml_buf inp inn outp outn vbt vdd vss
 
 * loads
-xrn vdd outn vss rppd w=6u l=3.668u b=0 $ 170 ohm, about 1 V pp differential when limiting
-xrp vdd outp vss rppd w=6u l=3.668u b=0
+xrn vdd outn vss rppd w=5u l=4.159u b=0 $ 230 ohm, 1.7 V pp differential when limiting at tt, 1 mA/um at ff_hot
+xrp vdd outp vss rppd w=5u l=4.159u b=0
 
 * input pair
-xmp outn inp tail vss sg13_lv_nmos w=40u l=0.13u ng=10 $ kept small because its input loads LA2
-xmn outp inn tail vss sg13_lv_nmos w=40u l=0.13u ng=10
+xmp outn inp tail vss sg13_lv_nmos w=48u l=0.13u ng=24 $ wide for gm at the low input common mode of the ss corners
+xmn outp inn tail vss sg13_lv_nmos w=48u l=0.13u ng=24
 
 * tail
-xt tail vbt vss vss sg13_lv_nmos w=288u l=0.26u ng=72 $ 36 units of 8u/0.26u
+xt tail vbt vss vss sg13_lv_nmos w=400u l=0.13u ng=100 $ 100 fingers of the master's 4u, 3.8 mA at tt
+
+* neutralization
+xcnp inp outp cap_cmim w=5.75u l=5.75u $ 51 fF, 2.25 times the pair's Cgd, unloads LA2
+xcnn inn outn cap_cmim w=5.75u l=5.75u
 .ends

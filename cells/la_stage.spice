@@ -1,21 +1,21 @@
-* Limiting stage with capacitive source degeneration
+* Neutralized limiting stage
 .subckt la_stage inp inn outp outn vbt vdd vss
 
 * loads
-xrn vdd outn vss rppd w=8u l=4.054u b=0 $ 140 ohm, 8 um wide for the whole tail current when limiting
-xrp vdd outp vss rppd w=8u l=4.054u b=0
+xrn vdd outn vss rppd w=6u l=5.506u b=0 $ 250 ohm, 0.9 mA/um with the whole ff_hot tail current when limiting
+xrp vdd outp vss rppd w=6u l=5.506u b=0
 
 * input pair
-xmp outn inp sp vss sg13_lv_nmos w=64u l=0.13u ng=16 $ 2.9 mA at gm/Id 7.7 (tt), 8.3 um2 for offset
-xmn outp inn sn vss sg13_lv_nmos w=64u l=0.13u ng=16
+xmp outn inp tail vss sg13_lv_nmos w=40u l=0.13u ng=20 $ 1.9 mA a side at tt, gain 2.85 into 250 ohm
+xmn outp inn tail vss sg13_lv_nmos w=40u l=0.13u ng=20
 
-* split tail
-xtp sp vbt vss vss sg13_lv_nmos w=272u l=0.26u ng=68 $ 34 units of 8u/0.26u, 3.4 mA in saturation
-xtn sn vbt vss vss sg13_lv_nmos w=272u l=0.26u ng=68
+* tail
+* The tail runs in triode at the ss corners, where the TIA output common mode leaves it about 0.1 V.
+xt tail vbt vss vss sg13_lv_nmos w=420u l=0.13u ng=105 $ 105 fingers of the master's 4u, 3.9 mA at tt, 0.95 uA leakage at ff_hot
 
-* degeneration
-* The capacitor is split into two antiparallel halves so that each source sees the same bottom plate.
-xcp sp sn cap_cmim w=22u l=22u $ 1.45 pF in all, zero near the output pole
-xcn sn sp cap_cmim w=22u l=22u
-xrs sp sn vss rppd w=8u l=0.965u b=0 $ 40 ohm trades DC gain for a flat response
+* neutralization
+* Each input drives the output of its own polarity through 35 fF, 1.9 times the pair's Cgd.
+* The excess over Cgd is positive feedback, and the block bench checks its peaking from a TIA-like source.
+xcnp inp outp cap_cmim w=4.8u l=4.8u
+xcnn inn outn cap_cmim w=4.8u l=4.8u
 .ends

@@ -3,11 +3,11 @@
 xcore inp inn outp outn lp ln vcg vbn vbp hold pd en vdd vss tia_core
 
 * peaking, lumped, Q of 8 at 5 GHz
-* 4.3 nH is 0.41 R^2 C on the 140 fF output node with LA1, raised 20% against the input pole
-lpkp lp lpkpr 4.3n
-rpkp lpkpr vdd 16.9
+* 4.8 nH is 0.41 R^2 C on the output node as simulated with LA1, 205 fF on 238 ohm at 1 GHz
+lpkp lp lpkpr 4.8n
+rpkp lpkpr vdd 18.85
 cpkp lp vss 10f
-lpkn ln lpknr 4.3n
-rpkn lpknr vdd 16.9
+lpkn ln lpknr 4.8n
+rpkn lpknr vdd 18.85
 cpkn ln vss 10f
 .ends

@@ -6,9 +6,10 @@ xcp inp sp cap_cmim w=51.6u l=51.6u
 xcn inn sn cap_cmim w=51.6u l=51.6u
 
 * common-gate pair, gates on the vcg line
-* 60u keeps Cgs + Cjs near 60 fF on the input node, Rin about 50 ohm at 2 mA
-xmcgp outp vcg sp vss sg13_lv_nmos w=60u l=0.13u ng=20
-xmcgn outn vcg sn vss sg13_lv_nmos w=60u l=0.13u ng=20
+* 45u keeps Cgs + Cjs near 45 fF on the input node, Rin about 55 ohm at 2 mA
+* A wider CG lowers Rin but adds more input capacitance than it saves, so the input pole falls.
+xmcgp outp vcg sp vss sg13_lv_nmos w=45u l=0.13u ng=20
+xmcgn outn vcg sn vss sg13_lv_nmos w=45u l=0.13u ng=20
 
 * current sources, 2 mA, 20 x the 200 uA master finger pair in bias
 * L 0.26u for ro without the drain capacitance of a long device

@@ -71,6 +71,7 @@ def main(argv=None):
     arguments.add_argument("--prefix", default="n.xdut")
     arguments.add_argument("--exclude-leaf", default="xs,xi",
                            help="skip devices whose innermost instance starts so (switches, gates)")
+    arguments.add_argument("--name", default="vsat_min_mv", help="figure name to print")
     options = arguments.parse_args(argv)
     exclude = [leaf.strip().lower() for leaf in options.exclude_leaf.split(",") if leaf.strip()]
     devices = read_show(run_folder(options.dir) / "show.txt")
@@ -80,7 +81,7 @@ def main(argv=None):
     for name, values in ranked[:5]:
         print(f"  {name:<44} {values['vsat'] * 1000:9.1f} {values['vds']:8.3f} {values['vdss']:8.3f} "
               f"{values['ids'] * 1e6:9.2f}", file=sys.stderr)
-    figure("vsat_min_mv", ranked[0][1]["vsat"] * 1000)
+    figure(options.name, ranked[0][1]["vsat"] * 1000)
 
 
 if __name__ == "__main__":

@@ -107,3 +107,11 @@ def test_command_line(cases, tmp_path):
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode != 0
     assert "show.txt: file not found" in result.stderr
+
+
+def test_figure_name(cases):
+    command = [sys.executable, "-m", "measure.opmargin", "--dir", str(cases), "--prefix", "n.xdut",
+               "--exclude-leaf", "xs,xi", "--name", "vsat_tia_mv"]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == "vsat_tia_mv = 24.1566\n"

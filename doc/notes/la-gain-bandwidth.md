@@ -1,0 +1,7 @@
+# The limiting stages cannot reach a gain of 2.5 at 15 GHz
+
+The plan asked each limiting stage for a gain near 2.5 at 16 GHz. The first cut reached 1.86 at 12.5 GHz (LA1, tt) and 11.0 GHz at ss_hot (block_la bench, schematic).
+
+Cause: the gate-drain overlap of sg13_lv is about 0.41 fF per um, and with the Miller factor it is two thirds of each stage's load. A stage driving its twin reaches about 14 GHz of gain-bandwidth plain and 22 GHz with capacitive degeneration at ss_hot, and a gain of 2.5 at 15 GHz needs about 37 GHz. Degeneration does not help one stage at equal DC gain either, because the ss_cold headroom caps the load drop and the gain is gm/Id times that drop.
+
+Fix in the first cut: mild degeneration (0.5 dB of peaking) to flatten the chain, and the gain shortfall is carried in the transimpedance and eye rows.
