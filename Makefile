@@ -26,9 +26,10 @@ stimulus:
 	$(PYTHON) -m measure.prbs
 
 # main job at one corner: the PRBS7 eye, with its plot
+# the plot is drawn even when a row misses, and make then fails with signoff's status
 eye:
-	signoff sim $(CONFIG) eye --corner $(CORNER)
-	$(PYTHON) -m measure.plot_eye build/signoff/rx.sim.eye/spec/eye/$(CORNER)/eye.txt doc/eye_$(CORNER).png
+	status=0; signoff sim $(CONFIG) eye --corner $(CORNER) --samples 0 || status=$$?; \
+	$(PYTHON) -m measure.plot_eye build/signoff/rx.sim.eye/spec/eye/$(CORNER)/eye.txt doc/eye_$(CORNER).png && exit $$status
 
 # one bench at one corner: make sim BENCH=ac CORNER=ss_hot
 sim:

@@ -11,6 +11,6 @@ xmn outp inn tail 0 sg13_lv_nmos w=4u l=0.13u ng=1
 
 * tail mirror
 ibias vdds bias dc 200u
-xmb bias bias 0 0 sg13_lv_nmos w=96u l=0.5u ng=24
-xt tail bias 0 0 sg13_lv_nmos w=96u l=0.5u ng=24 $ wide for a low saturation voltage at the buffer common mode of ss corners
+xmb bias bias 0 0 sg13_lv_nmos w=320u l=0.5u ng=40
+xt tail bias 0 0 sg13_lv_nmos w=320u l=0.5u ng=40 $ wide and long for a low saturation voltage without DIBL at the buffer common mode of ss corners
 .ends
