@@ -1,5 +1,7 @@
 * TIA alone with bias, loaded by LA1
 .include $ROOT/cells/tia.spice
+.include $ROOT/benches/photodiode.inc
+.include $ROOT/benches/ibias_sink.inc
 
 vdd vdd 0 {vdd}
 vddt vddt 0 {vdd}
@@ -21,14 +23,8 @@ cwbp vbp 0 20f
 cwbt vbt 0 20f
 
 * bias sink and photodiode as in the macro bench
-vbsink vbsink 0 1.2
-iref vbsink sref 100u
-xsref sref sref 0 0 sg13_lv_nmos w=80u l=1u ng=8
-xsink ibias sref 0 0 sg13_lv_nmos w=80u l=1u ng=8
-cpd inp 0 250f
-rrp inp 0 10k
-cdum inn 0 250f
-rrn inn 0 10k
+xsink ibias ibias_sink
+xpd inp inn photodiode
 iphoto 0 inp dc 130u ac 1
 
 .control
@@ -36,6 +32,8 @@ set num_threads=1
 op
 let idd_ma = -1e3 * i(vddt)
 echo "idd_ma = $&idd_ma"
+let bias_idd_ma = -1e3 * i(vdda)
+echo "bias_idd_ma = $&bias_idd_ma"
 let vcm = v(tiap)
 echo "vout_cm = $&vcm"
 ac dec 40 1e6 3e10

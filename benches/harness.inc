@@ -3,25 +3,18 @@
 .include $ROOT/cells/tia.spice
 .include $ROOT/cells/rx_top.spice
 .include $ROOT/benches/slicer.inc
+.include $ROOT/benches/photodiode.inc
+.include $ROOT/benches/ibias_sink.inc
 
 vdd vdd 0 {vdd}
 xdut inp inn outp outn ibias pd_n vdd 0 rx_top
 
-* power-down pin through 100 ohm; the deck drives pdn_src
+* power-down pin through 100 ohm, driven by the deck at pdn_src
 rpdn pdn_src pd_n 100
 
-* IBIAS sink, 100 uA from its own reference
-vbsink vbsink 0 1.2
-iref vbsink sref 100u
-xsref sref sref 0 0 sg13_lv_nmos w=80u l=1u ng=8
-vsink ibias sink_d 0
-xsink sink_d sref 0 0 sg13_lv_nmos w=80u l=1u ng=8
-
-* photodiode capacitance and the matched dummy, 10 kohm DC returns
-cpd inp 0 250f
-rrp inp 0 10k
-cdum inn 0 250f
-rrn inn 0 10k
+* IBIAS sink and photodiode
+xsink ibias ibias_sink
+xpd inp inn photodiode
 
 * CDR slicer on its own supply, behind 25 fF of wire a side
 vdds vdds 0 1.2

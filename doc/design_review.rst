@@ -5,8 +5,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
 requirements and the plan alone. They worked concrete cases by hand and reported only faults they could show.
 A second reading of the plan added four cases (C1 to C4), each checked here with the shortest simulation that
 shows it. The table keeps the failing case, its severity, what was done, and the test or run that covers it.
-Runs named ``signoff`` are rows of ``signoff run signoff/rx.toml`` and run in CI at every corner; ``make margins``
-and ``make blocks`` run in CI too (``make check``). Figures are from the schematic.
+Runs named ``signoff`` are rows of ``signoff run signoff/rx.toml`` and run in CI at every corner. ``make margins``
+and ``make blocks`` run in CI too, as part of ``make check``. Figures are from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +24,7 @@ and ``make blocks`` run in CI too (``make check``). Figures are from the schemat
      - CG gates on vdd. The hold voltage comes from a 1/20 CG replica with its gate on vdd, in series with the
        PMOS reference on the bench current, so the ibias pin sits at the CG source voltage. The current sources
        have their own master.
-     - ``make margins`` (op bench, worst saturation margin at all five corners); ``signoff`` wakeup row at every
+     - ``make margins`` (op bench, worst saturation margin at all five corners), and the ``signoff`` wakeup row at every
        corner, ss_cold and ff_hot included.
    * - R2
      - moderate
@@ -32,19 +32,19 @@ and ``make blocks`` run in CI too (``make check``). Figures are from the schemat
        ss_cold.
      - The current-source master is 2 of the 20 fingers at 200 uA, and the bleed master is a copy of it, so the
        load current is the source current less the bleed by construction.
-     - ``make margins`` at ss_cold; ``make blocks`` prints the TIA output common mode.
+     - ``make margins`` at ss_cold, and ``make blocks``, which prints the TIA output common mode.
    * - R3
      - serious
      - The TIA has two poles. The drain inductor does not lift the input pole, and the output node carries the
        whole LA1 input with its Miller part.
      - Two-pole budget, Rin near 55 ohm with a 45 um CG, L sized on the measured output node. Still short at the
-       slow corners (see C2); the regulated common gate is the next step.
-     - ``signoff`` bandwidth row at every corner; ``make blocks`` (block_tia, TIA alone loaded by LA1).
+       slow corners (see C2), and the regulated common gate is the next step.
+     - ``signoff`` bandwidth row at every corner, and ``make blocks`` (block_tia, TIA alone loaded by LA1).
    * - R4
      - serious
      - A gain of 2.5 per stage at 15 GHz needs about 37 GHz of gain-bandwidth, and the devices give 14 to 22.
-     - Stages budgeted from their measured gain-bandwidth, neutralized against the gate-drain overlap. The gain
-       shortfall is open (see C4).
+     - Stages budgeted from their measured gain-bandwidth and neutralized against the gate-drain overlap. The
+       gain now meets its rows (see C4), and the bandwidth this leaves is open.
      - ``make blocks`` (block_la, block_buf at tt and ss_hot, each loaded by its next stage).
    * - R5
      - serious
@@ -75,11 +75,11 @@ and ``make blocks`` run in CI too (``make check``). Figures are from the schemat
      - serious
      - At ss_cold LA1 needs about 0.70 V of Vgs from a 0.80 V input, leaving 0.1 V for its tail.
      - The LA and buffer tails run in triode at the slow corners, and their current is shown at every corner.
-     - ``make margins`` at ss_cold; ``signoff`` eye and function rows at ss_cold.
+     - ``make margins`` at ss_cold, and the ``signoff`` eye and function rows at ss_cold.
    * - R10
      - moderate
      - A 3 pF current-source line charged by a 1/25 master takes about 35 ns.
-     - 200 uA and 400 uA masters; the mirror gates stay on the reference in power-down and drain switches cut
+     - 200 uA and 400 uA masters. The mirror gates stay on the reference in power-down and drain switches cut
        the current.
      - ``signoff`` wakeup row at every corner.
    * - R11
@@ -94,23 +94,26 @@ and ``make blocks`` run in CI too (``make check``). Figures are from the schemat
      - Already handled: the wake bench takes its final amplitude and crossings from a second run at the same
        corner that starts active and settled with the same 1010 input. A copy of the macro with one hold switch
        removed did not settle within the 45 ns record at tt.
-     - ``signoff`` wakeup row; the removed-switch copy was a scratch run, and a planted fault for it is open.
+     - ``signoff`` wakeup row. The removed-switch copy was a scratch run, and a planted fault for it is open.
    * - C2
      - serious
-     - With 150 fF or more on the TIA output the output pole cannot reach the 6.5 GHz TIA budget at ss_hot; the
+     - With 150 fF or more on the TIA output the output pole cannot reach the 6.5 GHz TIA budget at ss_hot. The
        output RC must stay at 32 ps or less, LA1 and the bleed included.
-     - Still open. The measured output node at ss_hot is about 230 fF on 238 ohm (55 ps), about 130 fF of it
-       the TIA's own. The LA stages are neutralized to cut LA1's share.
-     - ``make blocks`` (block_tia at ss_hot); ``signoff`` bandwidth row.
+     - Still open. With the neutralized LA1 the output node at ss_hot is about 205 fF on 238 ohm at 1 GHz
+       (49 ps), about 135 fF of it the TIA's own. The TIA alone still reaches 5.9 GHz there, and the limiting
+       chain now sets the macro bandwidth. The 32 ps rule stands in the open layout item.
+     - ``make blocks`` (block_tia at ss_hot) and the ``signoff`` bandwidth row.
    * - C3
      - serious
      - An offset sigma near 20 uA held at 2.5 sigma leaves too little of the 100 uA half swing for the eye.
-     - Still open. The 8 fixed seeds give eyes from -4 to 158 mV at tt in the first cut, which points to a sigma
-       well above 10 uA.
-     - ``signoff`` eye_mismatch row; offset Monte Carlo target not built yet.
+     - Still open. The 8 fixed seeds give eyes from 31 to 577 mV at tt, two of them under 250 mV, which points to
+       a sigma well above 10 uA. The 10 uA budget stands in the open offset Monte Carlo item.
+     - ``signoff`` eye_mismatch row. The offset Monte Carlo target is not built yet.
    * - C4
      - serious
      - Four loads each 10% low at ss_hot_lowr multiply the gain by 0.66, so the 2.3 kohm budget at tt leaves
        about 1.5 kohm and an eye under 250 mV.
-     - Still open. The first cut reached 1.52 kohm at tt and 0.70 kohm (56.9 dBohm) at ss_hot_lowr.
-     - ``signoff`` transimpedance and eye rows at ss_hot_lowr.
+     - Fixed. The case held for the first cut (1.52 kohm at tt, 0.70 kohm and a 103 mV eye at ss_hot_lowr).
+       The stage gains were redone at ss_hot_lowr: the macro now has 4.6 kohm at tt and 1.9 kohm (65.5 dBohm)
+       at ss_hot_lowr, where the eye is 267 mV.
+     - ``signoff`` transimpedance and eye rows at ss_hot_lowr, and the own row gain_budget_lowr (65 dBohm there).

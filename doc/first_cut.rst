@@ -49,6 +49,13 @@ TIA output. Run: ``make blocks`` (benches block_tia, block_la and block_buf at t
      - 2.60
      - 6.19 GHz
      - 3.01 mA
+   * - Bias (reference, masters, IBIAS branch)
+     -
+     -
+     - 0.97 mA
+     -
+     -
+     - 0.86 mA
    * - LA1, LA2 and buffer
      - 20.7
      - 4.48 GHz
@@ -57,7 +64,7 @@ TIA output. Run: ``make blocks`` (benches block_tia, block_la and block_buf at t
      - 4.03 GHz
      -
 
-The TIA current is its own supply (both halves), the bias block's mirrors excluded. The limiting chain, not the
+The TIA current is its own supply (both halves). The bias current is the bias block's own supply, which carries the 100 uA IBIAS branch and the three masters. The limiting chain, not the
 TIA, now sets the macro bandwidth: each stage is near 6 GHz at ss_hot, and three in a row give about 4 GHz.
 
 Operating-point margins

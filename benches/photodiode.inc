@@ -1,0 +1,7 @@
+* Photodiode capacitance, matched dummy and 10 kohm DC returns; the photocurrent is the deck's
+.subckt photodiode inp inn
+cpd inp 0 250f
+rrp inp 0 10k
+cdum inn 0 250f
+rrn inn 0 10k
+.ends
