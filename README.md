@@ -31,18 +31,18 @@ Every circuit is hand-written SPICE on 1.2 V sg13_lv devices, rppd resistors and
 
 The macro receives PRBS7 at 10 Gb/s with no bit error at all five corners. The table gives the worst corner of each row of the specification. All figures come from the schematic (no block is drawn yet), simulated with ngspice by `signoff run signoff/rx.toml` on the committed cells.
 
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| Transimpedance at 100 MHz | at least 60 dBohm | 65.5 dBohm (73.3 at tt) | ss_hot_lowr | met |
-| -3 dB bandwidth | at least 5 GHz | 3.87 GHz (4.55 at tt) | ss_hot | missed |
-| Eye height, PRBS7, 200 uA pp | at least 250 mV | 267 mV (628 at tt) | ss_hot_lowr | met |
-| Eye height, 8 mismatch samples | at least 250 mV | 31 mV (2 of 8 below) | tt | missed |
-| Input-referred noise | at most 3 uA | 2.57 uA (2.25 at tt) | ff_hot | met |
-| Wake-up | at most 30 ns | 8.4 ns | ss_hot_lowr | met |
-| Power-down current | at most 10 uA | 4.3 uA | ff_hot | met |
-| Active power | at most 50 mW | 18.6 mW | tt | met |
-| Bit errors | 0 | 0 | every corner | met |
-| Model bandwidth against transistors | at most 10% | not built | | open |
+| Row | Limit | Worst figure | Where | Status | Source |
+|---|---|---|---|---|---|
+| Transimpedance at 100 MHz | at least 60 dBohm | 65.5 dBohm (73.3 at tt) | ss_hot_lowr | met | schematic, signoff run |
+| -3 dB bandwidth | at least 5 GHz | 3.87 GHz (4.55 at tt) | ss_hot | missed | schematic, signoff run |
+| Eye height, PRBS7, 200 uA pp | at least 250 mV | 267 mV (628 at tt) | ss_hot_lowr | met | schematic, signoff run |
+| Eye height, 8 mismatch samples | at least 250 mV | 31 mV (2 of 8 below) | tt | missed | schematic, signoff run |
+| Input-referred noise | at most 3 uA | 2.57 uA (2.25 at tt) | ff_hot | met | schematic, signoff run |
+| Wake-up | at most 30 ns | 8.4 ns | ss_hot_lowr | met | schematic, signoff run |
+| Power-down current | at most 10 uA | 4.3 uA | ff_hot | met | schematic, signoff run |
+| Active power | at most 50 mW | 18.6 mW | tt | met | schematic, signoff run |
+| Bit errors | 0 | 0 | every corner | met | schematic, signoff run |
+| Model bandwidth against transistors | at most 10% | not built | | open | |
 
 The stretch rows (6.5 GHz, 2 uA) are missed. Open items, with their reasons, are listed in `signoff/pending`. The block figures and operating-point margins are in `doc/first_cut.rst`, the design review in `doc/design_review.rst`, and the design failures met on the way in `doc/notes/`.
 
@@ -64,7 +64,7 @@ The tests: the measurement unit tests, the whole sign-off, and the operating-poi
 
 ## Tools
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with the packages of `requirements.txt`, and `signoff`, the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. Today it ends SIGNOFF OPEN, because the rows and parts in `signoff/pending` are not met or not built yet. The measurements need only numpy of the numpy and scipy pair named in the specification.
+The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with the packages of `requirements.txt` (numpy, pytest, and matplotlib for the eye plot), and `signoff`, the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. Today it ends SIGNOFF OPEN, because the rows and parts in `signoff/pending` are not met or not built yet. The measurements use numpy alone, so scipy is not installed.
 
 ## Repository
 
