@@ -1,5 +1,6 @@
 LA1 limiting stage driven like the TIA output, loaded by LA2
 .include $ROOT/benches/slicer.inc
+.include $ROOT/benches/stage_drive.inc
 
 * supplies
 vla1 vdd_la1 0 {vdd}
@@ -8,22 +9,13 @@ vbuf vdd_buf 0 {vdd}
 vbench vdd_bench 0 {vdd}
 vslicer vdd_slicer 0 {vdd}
 
-* tail bias master, eight 4u/0.13u fingers at 400 uA
-ibias vdd_bench vbt dc 400u
-xmaster vbt vbt 0 0 sg13_lv_nmos w=32u l=0.13u ng=8
-cvbt vbt 0 20f
+* tail bias
+xmaster vbt vdd_bench tail_master
 
-* TIA-like source
-* 250 ohm from a divider at 0.73 vdd sits within 25 mV of the TIA output common mode at every corner.
-* 35 fF with its wire matches the admittance of the TIA output node, peaking inductor included, from 1 to 4 GHz.
-xsrcp vdd_bench inp 0 rppd w=2u l=2.369u b=0
-xsnkp inp 0 0 rppd w=2u l=6.874u b=0
-xsrcn vdd_bench inn 0 rppd w=2u l=2.369u b=0
-xsnkn inn 0 0 rppd w=2u l=6.874u b=0
+* TIA-like source with its signal currents
+xsource inp inn vdd_bench tia_output
 isigp inp 0 dc 0 ac 0.5 pulse(0 -20u 100p 20p 20p 3n 6n)
 isign inn 0 dc 0 ac 0.5 180 pulse(0 20u 100p 20p 20p 3n 6n)
-cinp inp 0 35f
-cinn inn 0 35f
 
 * input current sense
 vsensep inp inp1 0
