@@ -15,6 +15,8 @@ xmaster vbt vdd_bench tail_master
 xsource inp inn vdd_bench tia_output
 isigp inp 0 dc 0 ac 0.5 pulse(0 -20u 100p 20p 20p 3n 6n)
 isign inn 0 dc 0 ac 0.5 180 pulse(0 20u 100p 20p 20p 3n 6n)
+* swept in dc for the limiting swing
+iimbalance inn inp dc 0
 
 * driving stages
 xla1 inp inn o1p o1n vbt vdd_la 0 la_stage
