@@ -10,7 +10,7 @@ from measure.spice import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# show.txt and show_columns.txt were written by ngspice from tests/cases/show_amp.sp.
+# show.txt and show_columns.txt are written afresh by ngspice from tests/cases/show_amp.sp (conftest.py).
 
 
 def block(name, vsat, vds=0.5, ids=1e-4):

@@ -3,7 +3,7 @@ import pytest
 
 from measure.spice import MeasureError, read_columns, read_table, run_folder
 
-# The samples in tests/cases were written by ngspice from tests/cases/rc_samples.sp.
+# The samples are written afresh by ngspice from tests/cases/rc_samples.sp (conftest.py).
 
 
 def test_transient_sample_has_time_and_vd(cases):

@@ -1,5 +1,5 @@
 Samples of wrdata output for the measurement tests
-* Run here with ngspice -b rc_samples.sp, after python3 -m measure.prbs
+* The test fixture runs it in a scratch folder with the stimuli of benches/stim
 
 .include ../../benches/stim/photo_prbs7.inc
 .include ../../benches/stim/photo_1010.inc

@@ -1,5 +1,5 @@
 Operating point sample for the saturation margin test
-* Run with PDK=ihp-sg13g2 in a folder that holds a copy of the kit's .spiceinit
+* The test fixture runs it with PDK=ihp-sg13g2 beside a copy of the kit's .spiceinit
 * Sizes only spread the margins, with the tail near the edge and the switches and gate in triode
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
