@@ -85,7 +85,7 @@ and ``make blocks`` run in CI too, as part of ``make check``. Figures are from t
    * - R11
      - moderate
      - The 80 ns wake bench is the longest run, about 9 minutes.
-     - The wake bench is 50 ns. A whole ``signoff run`` took 81 s on 8 cores, and all of CI 96 s.
+     - The wake bench is 50 ns. A whole ``signoff run`` took 81 to 99 s on 8 cores, and all of CI under 2 minutes.
      - CI wall time, in the README.
    * - C1
      - serious

@@ -60,7 +60,7 @@ The tests: the measurement unit tests, the whole sign-off, and the operating-poi
 
     make check
 
-`make sim BENCH=wake CORNER=ss_cold` runs one bench at one corner while designing. CI (`.ci/run`, which installs the Python packages and calls `make check`) took 1 min 36 s on 8 cores on a clean clone of this landing.
+`make sim BENCH=wake CORNER=ss_cold` runs one bench at one corner while designing. CI (`.ci/run`, which installs the Python packages and calls `make check`) took under 2 minutes on 8 cores on a clean clone of this landing (96 s and 113 s in two runs).
 
 ## Tools
 
