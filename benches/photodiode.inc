@@ -1,4 +1,4 @@
-* Photodiode capacitance, matched dummy and 10 kohm DC returns; the photocurrent is the deck's
+* Photodiode capacitance, matched dummy and 10 kohm DC returns, without the deck's photocurrent
 .subckt photodiode inp inn
 cpd inp 0 250f
 rrp inp 0 10k

@@ -40,9 +40,9 @@ def run_deck(deck, folder, environment):
 def cases(tmp_path_factory):
     """ngspice output samples, written afresh by the decks in tests/cases"""
     folder = tmp_path_factory.mktemp("cases")
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    shutil.copy(kit / ".spiceinit", folder / ".spiceinit")
-    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.parents[2]))
+    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    shutil.copy(pdk_root / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(pdk_root))
 
     # the RC deck includes the stimuli by their place in the repository
     rc_deck = (DECKS / "rc_samples.sp").read_text().replace("../../benches/", f"{ROOT}/benches/")

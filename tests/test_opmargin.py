@@ -97,21 +97,22 @@ def test_bad_input(tmp_path, text, message):
         measure_in(tmp_path)
 
 
-def test_command_line(cases, tmp_path):
-    command = [sys.executable, "-m", "measure.opmargin", "--dir", str(cases), "--prefix", "n.xdut",
-               "--exclude-leaf", "xs,xi"]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+def run_opmargin(*arguments):
+    return subprocess.run([sys.executable, "-m", "measure.opmargin", *arguments],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("naming, expected", [
+    ((), "vsat_min_mv = 24.1566\n"),
+    (("--name", "vsat_tia_mv"), "vsat_tia_mv = 24.1566\n"),
+])
+def test_command_line(cases, naming, expected):
+    result = run_opmargin("--dir", str(cases), "--prefix", "n.xdut", "--exclude-leaf", "xs,xi", *naming)
     assert result.returncode == 0, result.stderr
-    assert result.stdout == "vsat_min_mv = 24.1566\n"
-    result = subprocess.run([sys.executable, "-m", "measure.opmargin", "--dir", str(tmp_path)],
-                            cwd=ROOT, capture_output=True, text=True)
+    assert result.stdout == expected
+
+
+def test_command_line_missing_file(tmp_path):
+    result = run_opmargin("--dir", str(tmp_path))
     assert result.returncode != 0
     assert "show.txt: file not found" in result.stderr
-
-
-def test_figure_name(cases):
-    command = [sys.executable, "-m", "measure.opmargin", "--dir", str(cases), "--prefix", "n.xdut",
-               "--exclude-leaf", "xs,xi", "--name", "vsat_tia_mv"]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
-    assert result.stdout == "vsat_tia_mv = 24.1566\n"
