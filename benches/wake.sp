@@ -21,7 +21,7 @@ wrdata wake_ref.txt vd
 * power-down, released at 5 ns
 alterparam awake=0
 reset
-tran 1p 50n 0 2p
+tran 1p 150n 0 2p
 let vd = v(outp) - v(outn)
 wrdata wake.txt vd
 .endc

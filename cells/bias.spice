@@ -28,12 +28,12 @@ xsmbt dmbt pd vbt vdd sg13_lv_pmos w=16u l=0.13u ng=4
 
 * current-source master, 2 of the 20 fingers of each source
 xmcsm vbn vbn dcs vss sg13_lv_nmos w=8u l=0.26u ng=2
-xrcsm dcs vss vss rppd w=1u l=1.9u
+xrcsm dcs vss vss rppd w=1u l=1.33u
 xscsd vbn pd vss vss sg13_lv_nmos w=2u l=0.13u
 
 * bleed master, 200 uA copy of the current-source master into 2 of 10 bleed fingers
 xmbls vbp vbn dbl vss sg13_lv_nmos w=8u l=0.26u ng=2
-xrbls dbl vss vss rppd w=1u l=1.9u
+xrbls dbl vss vss rppd w=1u l=1.33u
 xmblm vbp vbp vdd vdd sg13_lv_pmos w=9.6u l=0.13u ng=2
 xsblu vbp en vdd vdd sg13_lv_pmos w=2u l=0.13u
 

@@ -2,8 +2,8 @@
 .subckt cml_buf inp inn outp outn vbt vdd vss
 
 * loads
-xrn vdd outn vss rppd w=5u l=4.159u b=0 $ 230 ohm, 1.7 V pp differential when limiting at tt, 1 mA/um at ff_hot
-xrp vdd outp vss rppd w=5u l=4.159u b=0
+xrn vdd outn vss rppd w=5u l=4.43u b=0 $ 245 ohm, 1.8 V pp differential when limiting at tt, 1 mA/um at ff_hot
+xrp vdd outp vss rppd w=5u l=4.43u b=0
 
 * input pair
 xmp outn inp tail vss sg13_lv_nmos w=48u l=0.13u ng=24 $ wide for gm at the low input common mode of the ss corners
@@ -13,6 +13,6 @@ xmn outp inn tail vss sg13_lv_nmos w=48u l=0.13u ng=24
 xt tail vbt vss vss sg13_lv_nmos w=400u l=0.13u ng=100 $ 100 fingers of the master's 4u, 3.8 mA at tt
 
 * neutralization
-xcnp inp outp cap_cmim w=5.75u l=5.75u $ 51 fF, 2.25 times the pair's Cgd, unloads LA2
-xcnn inn outn cap_cmim w=5.75u l=5.75u
+xcnp inp outp cap_cmim w=6.2u l=6.2u $ 59 fF, 2.6 times the pair's Cgd, unloads LA2 and shapes the chain
+xcnn inn outn cap_cmim w=6.2u l=6.2u
 .ends

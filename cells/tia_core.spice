@@ -1,28 +1,54 @@
 * Differential common-gate TIA core with coupling capacitors and power-down hold
 .subckt tia_core inp inn outp outn lp ln vcg vbn vbp hold pd en vdd vss
 
-* coupling, 4 pF each
-xcp inp sp cap_cmim w=51.6u l=51.6u
-xcn inn sn cap_cmim w=51.6u l=51.6u
+* coupling, 4 pF each, bottom plates on the pins where the photodiode's 250 fF already sits
+xcp sp inp cap_cmim w=51.6u l=51.6u
+xcn sn inn cap_cmim w=51.6u l=51.6u
 
 * common-gate pair, gates on the vcg line
 * 45u keeps Cgs + Cjs near 45 fF on the input node, Rin about 55 ohm at 2 mA
 * A wider CG lowers Rin but adds more input capacitance than it saves, so the input pole falls.
-xmcgp outp vcg sp vss sg13_lv_nmos w=45u l=0.13u ng=20
-xmcgn outn vcg sn vss sg13_lv_nmos w=45u l=0.13u ng=20
+* Five 4-finger units a side, as drawn. Each unit is its own instance, so each gets its own mismatch draw.
+xmcgp1 outp vcg sp vss sg13_lv_nmos w=9u l=0.13u ng=4
+xmcgp2 outp vcg sp vss sg13_lv_nmos w=9u l=0.13u ng=4
+xmcgp3 outp vcg sp vss sg13_lv_nmos w=9u l=0.13u ng=4
+xmcgp4 outp vcg sp vss sg13_lv_nmos w=9u l=0.13u ng=4
+xmcgp5 outp vcg sp vss sg13_lv_nmos w=9u l=0.13u ng=4
+xmcgn1 outn vcg sn vss sg13_lv_nmos w=9u l=0.13u ng=4
+xmcgn2 outn vcg sn vss sg13_lv_nmos w=9u l=0.13u ng=4
+xmcgn3 outn vcg sn vss sg13_lv_nmos w=9u l=0.13u ng=4
+xmcgn4 outn vcg sn vss sg13_lv_nmos w=9u l=0.13u ng=4
+xmcgn5 outn vcg sn vss sg13_lv_nmos w=9u l=0.13u ng=4
 
 * current sources, 2 mA, 20 x the 200 uA master finger pair in bias
-* L 0.26u for ro without the drain capacitance of a long device
-xmcsp sp vbn dp vss sg13_lv_nmos w=80u l=0.26u ng=20
-xmcsn sn vbn dn vss sg13_lv_nmos w=80u l=0.26u ng=20
-* 50 ohm degeneration, 0.1 V, halves the source noise and sets the match
-xrdp dp vss vss rppd w=10u l=1.9u
-xrdn dn vss vss rppd w=10u l=1.9u
+* L 0.26u for ro without the drain capacitance of a long device, five 4-finger units a side
+xmcsp1 sp vbn dp vss sg13_lv_nmos w=16u l=0.26u ng=4
+xmcsp2 sp vbn dp vss sg13_lv_nmos w=16u l=0.26u ng=4
+xmcsp3 sp vbn dp vss sg13_lv_nmos w=16u l=0.26u ng=4
+xmcsp4 sp vbn dp vss sg13_lv_nmos w=16u l=0.26u ng=4
+xmcsp5 sp vbn dp vss sg13_lv_nmos w=16u l=0.26u ng=4
+xmcsn1 sn vbn dn vss sg13_lv_nmos w=16u l=0.26u ng=4
+xmcsn2 sn vbn dn vss sg13_lv_nmos w=16u l=0.26u ng=4
+xmcsn3 sn vbn dn vss sg13_lv_nmos w=16u l=0.26u ng=4
+xmcsn4 sn vbn dn vss sg13_lv_nmos w=16u l=0.26u ng=4
+xmcsn5 sn vbn dn vss sg13_lv_nmos w=16u l=0.26u ng=4
+* 35 ohm degeneration, 60 mV, which leaves the sources 20 mV in saturation at ss_hot and still cuts their noise
+xrdp dp vss vss rppd w=10u l=1.33u
+xrdn dn vss vss rppd w=10u l=1.33u
 
 * bleeds, 5 x the bias master, near 0.85 mA with their low Vsd
 * minimum L, because the drain capacitance of a longer bleed costs more bandwidth than its match gains
-xmblp outp vbp vdd vdd sg13_lv_pmos w=48u l=0.13u ng=10
-xmbln outn vbp vdd vdd sg13_lv_pmos w=48u l=0.13u ng=10
+* five 2-finger units a side
+xmblp1 outp vbp vdd vdd sg13_lv_pmos w=9.6u l=0.13u ng=2
+xmblp2 outp vbp vdd vdd sg13_lv_pmos w=9.6u l=0.13u ng=2
+xmblp3 outp vbp vdd vdd sg13_lv_pmos w=9.6u l=0.13u ng=2
+xmblp4 outp vbp vdd vdd sg13_lv_pmos w=9.6u l=0.13u ng=2
+xmblp5 outp vbp vdd vdd sg13_lv_pmos w=9.6u l=0.13u ng=2
+xmbln1 outn vbp vdd vdd sg13_lv_pmos w=9.6u l=0.13u ng=2
+xmbln2 outn vbp vdd vdd sg13_lv_pmos w=9.6u l=0.13u ng=2
+xmbln3 outn vbp vdd vdd sg13_lv_pmos w=9.6u l=0.13u ng=2
+xmbln4 outn vbp vdd vdd sg13_lv_pmos w=9.6u l=0.13u ng=2
+xmbln5 outn vbp vdd vdd sg13_lv_pmos w=9.6u l=0.13u ng=2
 
 * loads, 250 ohm to the peaking inductors
 xrlp outp lp vss rppd w=4u l=3.8u

@@ -3,10 +3,19 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and worked from the
 requirements and the plan alone. They worked concrete cases by hand and reported only faults they could show.
-A second reading of the plan added four cases (C1 to C4), each checked here with the shortest simulation that
-shows it. The table keeps the failing case, its severity, what was done, and the test or run that covers it.
-Runs named ``signoff`` are rows of ``signoff run signoff/rx.toml`` and run in CI at every corner. ``make margins``
-and ``make blocks`` run in CI too, as part of ``make check``. Figures are from the schematic.
+A second reading of the plan added four cases (C1 to C4), each checked with the shortest simulation that
+shows it. The first cut was then reviewed against its own netlists and waveforms (F1 to F9), and the one change
+of architecture proposed since, AC coupling between LA1 and LA2, went to a reviewer who had only the
+specification and its plan section (P1 to P5). Each table keeps the failing case, its severity, what was done,
+and the test or run that covers it.
+
+Runs named ``signoff`` are rows of ``signoff run signoff/rx.toml`` (or ``signoff/tia_core.toml`` where named) and
+run in CI at every corner, with the TIA core extracted from its layout. ``make margins`` and ``make blocks`` run in
+CI too, as part of ``make check``. ``make offset`` and ``make crossings`` run outside CI, and their results are
+recorded in doc/offset.rst and doc/crossings.rst.
+
+Plan before the first cut
+-------------------------
 
 .. list-table::
    :header-rows: 1
@@ -37,8 +46,8 @@ and ``make blocks`` run in CI too, as part of ``make check``. Figures are from t
      - serious
      - The TIA has two poles. The drain inductor does not lift the input pole, and the output node carries the
        whole LA1 input with its Miller part.
-     - Two-pole budget, Rin near 55 ohm with a 45 um CG, L sized on the measured output node. Still short at the
-       slow corners (see C2), and the regulated common gate is the next step.
+     - Two-pole budget, Rin near 55 ohm with a 45 um CG, L sized on the extracted output node. Still short at
+       the slow corners (see F1 and F7). The regulated common gate was dropped (F8).
      - ``signoff`` bandwidth row at every corner, and ``make blocks`` (block_tia, TIA alone loaded by LA1).
    * - R4
      - serious
@@ -50,9 +59,9 @@ and ``make blocks`` run in CI too, as part of ``make check``. Figures are from t
      - serious
      - Devices sized for bandwidth give an offset sigma of 20 to 28 uA, and one set of 8 seeds then fails the
        mismatch eye with about 28% probability.
-     - Not fixed in this cut. The mismatch eye row fails and is listed as open.
-     - ``signoff`` eye_mismatch row (8 fixed seeds at tt). The 100-sample offset Monte Carlo target is not
-       built yet and is listed as open.
+     - See F2. The core's matched devices are written as the units that the layout draws, and the mismatch
+       eye row is met.
+     - ``signoff`` eye_mismatch row (8 fixed seeds at tt), and ``make offset`` (100 samples, by group).
    * - R6
      - serious
      - Slow devices against low-resistance loads at 85 C and 1.08 V cut the gain below the eye's need, and no
@@ -92,23 +101,21 @@ and ``make blocks`` run in CI too, as part of ``make check``. Figures are from t
      - Final values taken 40 to 45 ns after release still hold 35% of a hold error, so a failed hold switch
        passes.
      - Already handled: the wake bench takes its final amplitude and crossings from a second run at the same
-       corner that starts active and settled with the same 1010 input. A copy of the macro with one hold switch
-       removed did not settle within the 45 ns record at tt.
-     - ``signoff`` wakeup row. The removed-switch copy was a scratch run, and a planted fault for it is open.
+       corner that starts active and settled with the same 1010 input. The record is now 150 ns, so a macro
+       with the hold switches of one side left out settles within it, 100 to 116 ns after release.
+     - ``signoff`` wakeup row, and the planted fault hold_switch, which CI runs against that row.
    * - C2
      - serious
      - With 150 fF or more on the TIA output the output pole cannot reach the 6.5 GHz TIA budget at ss_hot. The
        output RC must stay at 32 ps or less, LA1 and the bleed included.
-     - Still open. With the neutralized LA1 the output node at ss_hot is about 205 fF on 238 ohm at 1 GHz
-       (49 ps), about 135 fF of it the TIA's own. The TIA alone still reaches 5.9 GHz there, and the limiting
-       chain now sets the macro bandwidth. The 32 ps rule stands in the open layout item.
-     - ``make blocks`` (block_tia at ss_hot) and the ``signoff`` bandwidth row.
+     - Still open, see F7. The drawn output node carries about 160 fF with LA1, and the TIA alone reaches
+       4.9 GHz at ss_hot on the extracted core.
+     - ``signoff`` tia_bandwidth row of signoff/tia_core.toml, ``make blocks`` and the bandwidth row.
    * - C3
      - serious
      - An offset sigma near 20 uA held at 2.5 sigma leaves too little of the 100 uA half swing for the eye.
-     - Still open. The 8 fixed seeds give eyes from 31 to 577 mV at tt, two of them under 250 mV, which points to
-       a sigma well above 10 uA. The 10 uA budget stands in the open offset Monte Carlo item.
-     - ``signoff`` eye_mismatch row. The offset Monte Carlo target is not built yet.
+     - Partly fixed, see F2. The eye row under mismatch is met, and the sigma stays above the 10 uA goal.
+     - ``signoff`` eye_mismatch row and ``make offset``.
    * - C4
      - serious
      - Four loads each 10% low at ss_hot_lowr multiply the gain by 0.66, so the 2.3 kohm budget at tt leaves
@@ -117,3 +124,139 @@ and ``make blocks`` run in CI too, as part of ``make check``. Figures are from t
        The stage gains were redone at ss_hot_lowr: the macro now has 4.6 kohm at tt and 1.9 kohm (65.5 dBohm)
        at ss_hot_lowr, where the eye is 267 mV.
      - ``signoff`` transimpedance and eye rows at ss_hot_lowr, and the own row gain_budget_lowr (65 dBohm there).
+
+First cut and revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - serious
+     - The first cut reached 3.87 GHz at ss_hot. The TIA loaded by LA1 gave 5.85 GHz and the limiting chain
+       4.0 GHz there, with no peaking in the whole response.
+     - The budget is split into the TIA (7.5 GHz) and the chain (7 GHz) at ss_hot. The chain is now shaped by
+       neutralization and the peaking inductor is re-sized on the extracted node. The row is still missed
+       (about 4.1 GHz at ss_hot, extracted) after three recorded cuts, and stands in signoff/pending with the
+       analysis in doc/notes/bandwidth-budget.md.
+     - ``signoff`` bandwidth row, the tia_bandwidth row of signoff/tia_core.toml, ``make blocks``.
+   * - F2
+     - serious
+     - The input-referred offset sigma was 30 to 37 uA at tt, led by the bleeds and the LA stages, and two of
+       the 8 seeds closed the eye.
+     - The kit draws dL and dW once per instance, so the core's matched devices are written as the units that
+       the layout draws, and the extracted core has one instance per finger. ``make offset`` gives the sigma by
+       group on the schematic and on the extracted core (doc/offset.rst). The eye row under mismatch is met. The
+       sigma is still above the 10 uA goal, because LA1 and the bleeds cannot grow without costing bandwidth.
+     - ``signoff`` eye_mismatch row, ``make offset``.
+   * - F3
+     - serious
+     - The LA and buffer tails run in triode at tt and every slow corner, so LA1's tail carries 2.3 to 5.5 mA
+       and the gain spreads widely over the corners.
+     - Kept where the gain needs it. The tail currents and the gain are shown at every corner and crossing.
+     - ``make margins`` (op bench), doc/blocks.rst, ``make crossings``.
+   * - F4
+     - moderate
+     - The TIA current sources sat 8 mV inside triode at ss_hot.
+     - The degeneration fell from 50 to 35 ohm, with the masters' resistors scaled alike. The sources keep
+       20 mV at ss_hot, and the noise at ff_hot rose by 0.06 uA (doc/notes/source-degeneration-margin.md).
+     - ``make margins`` (vsat_tia_mv at every corner).
+   * - F5
+     - serious
+     - With saturated tails a DC-coupled stage keeps only 0.23 to 0.25 V of load drop at ss_cold, which gives
+       about 1.4 a stage and about 1 kohm for the macro at ss_hot_lowr.
+     - The tails stay in triode where the gain needs it, and the gain is held at ss_hot_lowr by its own row.
+     - ``signoff`` transimpedance, eye and gain_budget_lowr rows at ss_cold and ss_hot_lowr.
+   * - F6
+     - serious
+     - ss_hot and ss_hot_lowr differ only in rppd, so four resistive loads put 6 to 7 dB between them with fixed
+       currents, and the chain would need about 26 GHz of gain-bandwidth a stage at ss_hot.
+     - No fix within the present stages. Gains set by ratios of like resistors narrow the gain spread but not
+       the bandwidth, which each load's own R C sets. The analysis is in doc/notes/bandwidth-budget.md.
+     - ``signoff`` bandwidth row at ss_hot, transimpedance and gain_budget_lowr rows at ss_hot_lowr.
+   * - F7
+     - serious
+     - The TIA's own output node already used the 32 ps budget before LA1 was added.
+     - The node was measured by its admittances (bleed 31 fF, CG 50 fF, neutralized LA1 25 fF, wire 10 fF at
+       ss_hot, schematic), and the layout adds about 17 fF. The CG width sweep and a tapered LA1 gave no net
+       gain. The TIA reaches 4.9 GHz at ss_hot extracted, against the 7.5 GHz budget, and its own row is pending.
+     - tia_bandwidth row of signoff/tia_core.toml (extracted core), ``make blocks``.
+   * - F8
+     - serious
+     - A regulated common gate has no headroom: the CG source sits at 0.32 V at ss_hot, so an NMOS booster needs
+       a CG gate near 1.36 V.
+     - Dropped from the plan.
+     - none needed
+   * - F9
+     - serious
+     - An analog offset loop slow enough for the 100 MHz transimpedance cannot hold its state through power-down.
+     - Later work, with its correction held as a digital code. P1 found the same mechanism in a passive coupler.
+     - none in this cut
+
+AC coupling between LA1 and LA2
+-------------------------------
+
+The plan section of that name (doc/plan.rst) was given with the specification alone to a reviewer who had no
+part in it. The reviewer worked by hand and with small ngspice decks of the coupler between modelled stages.
+The change was dropped, so the rows below cover the present design by its absence.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - P1
+     - serious
+     - In power-down both plates of each coupling capacitor rise to vdd, so the differential charge that LA1's
+       offset puts on them in operation is lost. After release it returns with a time constant near 150 ns: a
+       1-sigma offset (about 18 mV at LA1's output) still leaves 14 mV at LA2's input 30 ns after release,
+       against 120 mV pp of signal. A nominal wake bench cannot see it. The specification also asks that
+       power-down hold coupling nodes at their operating bias.
+     - Coupler dropped. The offset is cut at its source instead (F2). A coupler would need fast-settle switches
+       with a timed release, whose charge injection and timing would then have to be shown.
+     - ``signoff`` wakeup row (nominal); the reviewer's wake deck with an 18 mV offset, not in CI.
+   * - P2
+     - moderate
+     - The coupler loads LA1's output with about 24 fF more a side: 12 fF of rppd body and 11 fF of Metal5 plate
+       to substrate, which the kit's cap_cmim model leaves out.
+     - Coupler dropped. A later coupler must carry the plate as a wire load.
+     - none needed now
+   * - P3
+     - minor
+     - The coupler's gain cost is about 0.3 dB, not 0.1 to 0.2 dB, and its common-mode residual after release is
+       about 15 mV with a time constant near 225 ns.
+     - Coupler dropped.
+     - none needed now
+   * - P4
+     - minor
+     - A coupler cell would be a sixth block, where the specification lists five.
+     - Coupler dropped.
+     - none needed
+   * - P5
+     - minor
+     - With a coupler, the offset bench would see only LA2 and the buffer, while the offset ahead of the
+       coupler still sets P1.
+     - Coupler dropped. ``make offset`` reports every group.
+     - ``make offset``
+
+The reviewer could not settle whether neutralization above Cgd is stable at ff and -40 C, because the plan gave
+no stage gains. The block benches print each stage's peaking, step overshoot and ringing, and ``make crossings``
+runs them at ff, 1.32 V and -40 C with high rppd (doc/crossings.rst).
+
+Moderate cases of the same review
+---------------------------------
+
+The eye at ss_hot_lowr kept only 17 mV over its limit in the first cut, so the eye margin is now recorded at
+every corner in doc/blocks.rst. The specification names numpy and scipy for the measurements. The
+measurements here need only interpolation, sorting and statistics, which numpy provides, so scipy is not
+installed, because the project installs only what it imports.

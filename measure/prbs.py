@@ -60,7 +60,7 @@ def write_all(folder=STIM_DIR):
     levels = f"{ZERO_UA} uA for a 0, {ONE_UA} uA for a 1, {1000 // UI_PS} Gb/s, {EDGE_PS} ps edges"
     files = {
         "photo_prbs7": (np.tile(prbs7(), 3), f"three periods of PRBS7, {levels}"),
-        "photo_1010": (alternating(600), f"1010 for 60 ns, {levels}"),
+        "photo_1010": (alternating(1600), f"1010 for 160 ns, {levels}"),
     }
     written = []
     for name, (bits, about) in files.items():

@@ -49,7 +49,7 @@ def test_x7_plus_x_plus_1_would_differ():
 
 @pytest.mark.parametrize("name, bits, end_ps", [
     ("photo_prbs7", np.tile(prbs7(), 3), 38100),
-    ("photo_1010", np.arange(600) % 2 == 0, 60000),
+    ("photo_1010", np.arange(1600) % 2 == 0, 160000),
 ])
 def test_stimulus_files(name, bits, end_ps):
     text, times, currents = read_pwl(STIM / f"{name}.inc")
