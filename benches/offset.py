@@ -235,8 +235,8 @@ def check_groups(devices):
         if UNGROUPED.holds(device):
             owners.append("ungrouped")
         if len(owners) != 1:
-            raise NetlistError(f"{device.path} ({device.master} {' '.join(device.nodes)} in {device.cell or 'top'}) "
-                               f"belongs to {len(owners)} groups ({', '.join(owners) or 'none'})")
+            where = f"{device.master} {' '.join(device.nodes)} in {device.cell or 'top'}"
+            raise NetlistError(f"{device.path} ({where}) belongs to {len(owners)} groups ({', '.join(owners) or 'none'})")
         groups[device.path] = owners[0]
     for name in GROUPS:
         if name not in groups.values():

@@ -14,14 +14,14 @@ save v(outp) v(outn)
 * reference, active and settled from the operating point
 alterparam awake=1
 reset
-tran 1p 10n 0 2p
+tran 1p 10n 0 4p
 let vd = v(outp) - v(outn)
 wrdata wake_ref.txt vd
 
 * power-down, released at 5 ns
 alterparam awake=0
 reset
-tran 1p 150n 0 2p
+tran 1p 150n 0 4p
 let vd = v(outp) - v(outn)
 wrdata wake.txt vd
 .endc

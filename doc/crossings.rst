@@ -117,148 +117,148 @@ gain over the 100 MHz gain.
      - Buffer bandwidth, GHz
      - Buffer peaking, dB
    * - ss_108_cold
-     - 212
-     - 6.55
+     - 210
+     - 6.04
      - 2.60
-     - 6.24
-     - 0.00
+     - 6.14
+     - 0.21
      - 2.49
-     - 6.52
-     - 0.10
-     - 2.66
-     - 6.72
+     - 6.44
+     - 0.42
+     - 2.79
+     - 5.99
      - 0.00
    * - ff_108_hot
-     - 205
-     - 6.15
+     - 203
+     - 5.78
      - 2.61
-     - 6.51
-     - 0.00
-     - 2.23
-     - 6.43
+     - 6.36
      - 0.02
-     - 2.59
-     - 7.21
+     - 2.23
+     - 6.38
+     - 0.22
+     - 2.70
+     - 6.49
      - 0.00
    * - ss_108_cold_lowr
-     - 194
-     - 7.11
+     - 192
+     - 6.51
      - 2.38
-     - 6.72
-     - 0.00
+     - 6.61
+     - 0.12
      - 2.44
-     - 6.92
-     - 0.02
-     - 2.41
-     - 7.34
+     - 6.83
+     - 0.23
+     - 2.53
+     - 6.53
      - 0.00
    * - ss_108_hot_lowr
-     - 188
-     - 6.84
+     - 187
+     - 6.20
      - 2.19
-     - 6.72
+     - 6.57
      - 0.00
      - 2.10
-     - 6.85
-     - 0.00
-     - 2.19
-     - 7.52
+     - 6.73
+     - 0.11
+     - 2.30
+     - 6.71
      - 0.00
    * - ff_108_cold_highr
-     - 225
-     - 6.07
+     - 223
+     - 5.79
      - 3.17
-     - 5.87
-     - 0.00
+     - 5.76
+     - 0.09
      - 2.33
-     - 6.09
-     - 0.16
-     - 3.17
-     - 6.59
+     - 6.10
+     - 0.61
+     - 3.30
+     - 5.94
      - 0.00
    * - ff_108_hot_highr
-     - 221
-     - 5.54
+     - 219
+     - 5.28
      - 2.74
-     - 6.14
-     - 0.00
-     - 2.16
      - 5.97
-     - 0.03
-     - 2.75
-     - 6.87
+     - 0.02
+     - 2.16
+     - 5.94
+     - 0.26
+     - 2.83
+     - 6.23
      - 0.00
    * - ff_132_cold_highr
-     - 226
-     - 6.40
+     - 223
+     - 6.25
      - 3.45
-     - 6.43
-     - 0.11
+     - 6.32
+     - 1.19
      - 3.26
-     - 6.55
-     - 0.36
-     - 3.39
-     - 6.42
+     - 6.51
+     - 0.97
+     - 3.54
+     - 5.76
      - 0.00
    * - ff_132_hot_highr
-     - 226
-     - 5.52
+     - 223
+     - 5.41
      - 2.90
-     - 6.70
-     - 0.02
+     - 6.55
+     - 0.65
      - 2.85
-     - 6.45
-     - 0.17
-     - 2.99
-     - 6.69
+     - 6.39
+     - 0.57
+     - 3.10
+     - 6.02
      - 0.00
    * - sf_108_cold
-     - 208
-     - 6.64
+     - 206
+     - 6.17
      - 2.70
-     - 6.24
-     - 0.00
+     - 6.14
+     - 0.16
      - 2.45
-     - 6.54
-     - 0.11
-     - 2.75
-     - 6.80
+     - 6.48
+     - 0.45
+     - 2.88
+     - 6.06
      - 0.00
    * - sf_108_hot
-     - 202
-     - 6.34
+     - 201
+     - 5.84
      - 2.45
-     - 6.31
+     - 6.16
      - 0.00
      - 2.15
-     - 6.44
-     - 0.03
-     - 2.44
-     - 6.98
+     - 6.36
+     - 0.23
+     - 2.55
+     - 6.24
      - 0.00
    * - fs_108_cold
-     - 212
-     - 6.56
+     - 209
+     - 6.14
      - 2.89
-     - 6.27
-     - 0.00
+     - 6.17
+     - 0.12
      - 2.43
-     - 6.53
-     - 0.10
-     - 2.89
-     - 6.92
+     - 6.50
+     - 0.47
+     - 3.02
+     - 6.20
      - 0.00
    * - fs_108_hot
-     - 208
-     - 6.16
+     - 206
+     - 5.74
      - 2.57
-     - 6.43
-     - 0.00
+     - 6.28
+     - 0.01
      - 2.20
-     - 6.44
-     - 0.02
-     - 2.54
-     - 7.13
+     - 6.39
+     - 0.23
+     - 2.65
+     - 6.40
      - 0.00
 
 Currents and common modes
@@ -283,123 +283,123 @@ and the masters.
      - Bias current, mA
    * - ss_108_cold
      - 3.10
-     - 0.807
+     - 0.808
      - 2.51
      - 0.769
      - 2.31
      - 0.793
      - 2.67
-     - 0.774
+     - 0.757
      - 0.78
    * - ff_108_hot
-     - 4.16
-     - 0.754
+     - 4.20
+     - 0.752
      - 3.69
      - 0.615
      - 2.45
      - 0.772
-     - 3.60
-     - 0.664
+     - 3.59
+     - 0.639
      - 1.00
    * - ss_108_cold_lowr
      - 3.10
-     - 0.827
+     - 0.828
      - 2.50
      - 0.799
      - 2.63
      - 0.785
-     - 2.61
-     - 0.810
+     - 2.60
+     - 0.794
      - 0.78
    * - ss_108_hot_lowr
-     - 3.44
-     - 0.811
+     - 3.46
+     - 0.810
      - 2.84
      - 0.757
      - 2.60
      - 0.784
-     - 2.89
-     - 0.778
+     - 2.88
+     - 0.760
      - 0.86
    * - ff_108_cold_highr
-     - 3.84
-     - 0.746
+     - 3.86
+     - 0.745
      - 3.42
      - 0.615
      - 1.82
      - 0.833
-     - 3.60
-     - 0.630
+     - 3.59
+     - 0.604
      - 0.93
    * - ff_108_hot_highr
-     - 4.14
-     - 0.732
+     - 4.18
+     - 0.730
      - 3.68
      - 0.573
      - 2.02
      - 0.802
-     - 3.71
-     - 0.610
+     - 3.70
+     - 0.582
      - 1.00
    * - ff_132_cold_highr
-     - 4.74
-     - 0.920
+     - 4.78
+     - 0.918
      - 4.18
      - 0.751
      - 3.26
      - 0.877
-     - 3.81
-     - 0.844
+     - 3.80
+     - 0.816
      - 1.10
    * - ff_132_hot_highr
-     - 4.93
-     - 0.913
+     - 4.99
+     - 0.911
      - 4.45
      - 0.706
      - 3.28
      - 0.867
      - 4.03
-     - 0.809
+     - 0.779
      - 1.14
    * - sf_108_cold
-     - 3.35
+     - 3.36
      - 0.802
      - 2.75
      - 0.739
      - 2.26
      - 0.799
-     - 2.92
-     - 0.747
+     - 2.91
+     - 0.727
      - 0.83
    * - sf_108_hot
-     - 3.67
-     - 0.787
+     - 3.70
+     - 0.786
      - 3.05
      - 0.696
      - 2.31
      - 0.789
-     - 3.09
-     - 0.723
+     - 3.08
+     - 0.702
      - 0.91
    * - fs_108_cold
-     - 3.56
+     - 3.58
      - 0.774
      - 3.21
      - 0.682
      - 2.25
      - 0.801
      - 3.29
-     - 0.704
+     - 0.682
      - 0.86
    * - fs_108_hot
-     - 3.90
-     - 0.757
+     - 3.93
+     - 0.755
      - 3.47
      - 0.643
      - 2.40
      - 0.778
-     - 3.42
-     - 0.684
+     - 3.41
+     - 0.661
      - 0.94
 
 Macro
@@ -426,110 +426,110 @@ A figure that misses its row is marked.
    * - ss_108_cold
      - xla2.xt
      - -76
-     - 44
+     - 68
      - 2.48
      - 2.19
-     - 70.6
-     - 4.19 (**missed**)
+     - 71.0
+     - 4.38 (**missed**)
      - 0.00
    * - ff_108_hot
      - xla2.xt
      - -136
-     - 41
-     - 3.80
-     - 2.42
-     - 70.3
-     - 3.99 (**missed**)
+     - 58
+     - 3.79
+     - 2.43
+     - 70.5
+     - 4.23 (**missed**)
      - 3.58
    * - ss_108_cold_lowr
      - xla2.xt
-     - -69
-     - 52
-     - 2.62
-     - 2.32
-     - 68.2
-     - 4.56 (**missed**)
+     - -70
+     - 65
+     - 2.63
+     - 2.31
+     - 68.6
+     - 4.66 (**missed**)
      - 0.00
    * - ss_108_hot_lowr
      - xla2.xt
      - -98
-     - 11
+     - 22
      - 2.93
-     - 2.46
-     - 65.4
-     - 4.28 (**missed**)
+     - 2.47
+     - 65.8
+     - 4.32 (**missed**)
      - 0.10
    * - ff_108_cold_highr
      - xla2.xt
      - -110
-     - 68
-     - 3.23
-     - 2.15
-     - 75.3
-     - 4.02 (**missed**)
+     - 99
+     - 3.22
+     - 2.17
+     - 75.5
+     - 4.35 (**missed**)
      - 0.01
    * - ff_108_hot_highr
      - xla2.xt
      - -143
-     - 29
-     - 3.62
-     - 2.17
-     - 72.0
-     - 3.65 (**missed**)
+     - 60
+     - 3.60
+     - 2.20
+     - 72.2
+     - 3.94 (**missed**)
      - 3.58
    * - ff_132_cold_highr
      - xla2.xt
      - -112
-     - 104
-     - 4.84
-     - 2.67
-     - 78.9
-     - 4.56 (**missed**)
+     - 103
+     - 4.83
+     - 2.68
+     - 79.0
+     - 4.89 (**missed**)
      - 0.02
    * - ff_132_hot_highr
      - xla2.xt
-     - -141
-     - 33
-     - 5.18
-     - 2.70
-     - 74.3
-     - 3.89 (**missed**)
+     - -140
+     - 31
+     - 5.16
+     - 2.72
+     - 74.2
+     - 4.25 (**missed**)
      - 4.28
    * - sf_108_cold
      - xla2.xt
      - -89
-     - 45
+     - 70
      - 2.75
-     - 2.20
-     - 71.2
-     - 4.26 (**missed**)
+     - 2.19
+     - 71.6
+     - 4.48 (**missed**)
      - 0.00
    * - sf_108_hot
      - xla2.xt
-     - -120
-     - 6
+     - -119
+     - 33
      - 3.09
-     - 2.29
-     - 68.4
-     - 4.00 (**missed**)
+     - 2.30
+     - 68.8
+     - 4.16 (**missed**)
      - 0.35
    * - fs_108_cold
      - xla2.xt
      - -90
-     - 74
+     - 101
      - 3.05
      - 2.43
-     - 72.6
-     - 4.26 (**missed**)
+     - 72.9
+     - 4.52 (**missed**)
      - 0.00
    * - fs_108_hot
      - xla2.xt
-     - -123
-     - 36
-     - 3.42
-     - 2.52
-     - 69.9
-     - 3.98 (**missed**)
+     - -122
+     - 64
+     - 3.41
+     - 2.54
+     - 70.2
+     - 4.20 (**missed**)
      - 1.63
 
 Misses

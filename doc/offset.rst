@@ -2,19 +2,57 @@ Input-referred offset from mismatch
 ===================================
 
 The offset of the Sitlume receiver comes from device mismatch alone, because the two halves are drawn alike and
-the photodiode's DC current stops at the coupling capacitor. Every figure on this page is from the schematic (no
-block is drawn yet), simulated with ngspice by ``make offset`` with 100 fixed-seed mismatch samples at tt. Two
-runs are given. The first is on the cells of commit b1fd29e, where each CG device, current source and bleed is one
-multi-finger instance. The second is on the cells as edited after that commit (not yet committed when it ran),
-where each of them is five units a side, with the degeneration at 35 ohm and retuned peaking and neutralization.
+the photodiode's DC current stops at the coupling capacitor. The TIA core is drawn, and signoff/rx.toml runs it
+as its extracted layout (capacitance only), while LA1, LA2, the buffer and the bias block are still schematics.
+Every figure on this page comes from 100 fixed-seed mismatch samples at tt, simulated with ngspice on the cells as
+committed with this page. Two runs are given, and a third, outside the make target, tries one change to the
+limiting stages.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - TIA core
+     - Other blocks
+     - Command
+   * - extracted
+     - extracted layout, one instance a drawn finger
+     - schematic
+     - ``make offset``
+   * - schematic
+     - schematic, five units a side
+     - schematic
+     - ``signoff sim`` with ``--schematic``
+   * - LA units
+     - extracted layout
+     - schematic, with the input pairs of LA1 and LA2 as five 4-finger units a side
+     - one-off, in a copy of the project
 
 Run
 ---
 
-``make offset`` runs ``signoff sim signoff/rx.toml offset --corner tt --samples 100 -j 2 --out build/offset/sim``
+``make offset`` runs ``signoff sim signoff/rx.toml offset --corner tt --samples 100 -j 4 --out build/offset/sim``
 and then ``python3 -m measure.offset build/offset/sim --samples 100``, which prints the table below from the
-figures of each sample. It keeps two ngspice runs going at a time. The first run took 12.6 CPU minutes (6.7
-minutes on the clock), the second, with more instances, 16.6 CPU minutes (8.6 minutes on a busier machine).
+figures of each sample. The runs on this page used ``-j 2`` on a shared machine, with the output folders
+``build/offset/extracted`` and ``build/offset/schematic``, and the schematic run added ``--schematic``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CPU time
+     - Wall time
+   * - extracted
+     - 27.2 min
+     - 14.0 min
+   * - schematic
+     - 17.9 min
+     - 9.7 min
+   * - LA units
+     - 28.5 min
+     - 14.4 min
+
+The extracted runs take longer because their core has 108 transistors and resistors where the schematic has 38.
 
 Method
 ------
@@ -30,32 +68,58 @@ Each sample is run once with mismatch everywhere ("all") and once for each group
 in which the quiet instances differ. ngspice draws no random number for a device with ``mm_ok=0``, so the bench
 places a grounded copy of each quiet device beside it, with its mismatch on, to take its draws. Every device then
 keeps the draws that it has in the "all" run of that sample, and the groups add up to the total sample by sample.
-The "all" run draws the same numbers as signoff's own decks on the same harness and seed (compared for one sample
-against the op bench), and two whole runs on the same cells gave the same figures.
+The extracted core's parasitic capacitors are plain capacitors with no mismatch, and the bench leaves them as
+they are.
 
-The groups are set by instance path in one table in the bench, and the bench stops if a device of the macro lies
-in no group or in two, or if a group is empty.
+The groups are one table in the bench. Each group names its instances by path, which finds the schematic's
+units, and the groups of the core also name their devices by connectivity inside tia_core, which finds the
+extracted fingers (X0, X1, ...). A schematic device of the core matches both ways, in the same group. The bench
+stops if a device of the macro lies in no group or in two, or if a group is empty, and prints the number of
+devices in each group. The extraction writes a finger's drain and source in either order, and a resistor's ends
+too, so the rules take the two ends as a pair.
 
 .. list-table::
    :header-rows: 1
 
    * - Group
-     - Instances
+     - Schematic
+     - Extracted core
+     - Devices, schematic
+     - Devices, extracted
    * - TIA bleeds
-     - the PMOS bleeds of tia_core, xmbl*
+     - xmbl*
+     - sg13_lv_pmos between vdd and outp or outn
+     - 10
+     - 20
    * - TIA current sources
-     - the NMOS sources xmcs* and their rppd degeneration xrd*
+     - xmcs* and their degeneration xrd*
+     - sg13_lv_nmos with its gate on vbn, and rppd between dp or dn and vss
+     - 12
+     - 42
    * - CG pair
      - xmcg*
+     - sg13_lv_nmos with its gate on vcg
+     - 10
+     - 40
    * - TIA loads
-     - the rppd loads xrl*
+     - xrl*
+     - rppd between outp and lp or outn and ln
+     - 2
+     - 2
    * - LA1, LA2, buffer
      - every device of xla1, xla2, xbuf
+     - (schematic)
+     - 7 each
+     - 7 each
    * - bias
      - every device of the bias block
+     - (schematic)
+     - 21
+     - 21
 
-The coupling and gate-line capacitors and the hold switches of tia_core are in no group. The bench slicer and
-the IBIAS sink have their mismatch in the "all" run only.
+The coupling and gate-line capacitors and the hold switches of tia_core are in no group (xc* and xs* in the
+schematic, every cap_cmim and the switches from sp or sn to hold in the extraction). The bench slicer and the
+IBIAS sink have their mismatch in the "all" run only.
 
 Results
 -------
@@ -66,67 +130,67 @@ Sigma and mean of the input-referred offset over 100 samples, with each group's 
    :header-rows: 1
 
    * - Group
-     - Sigma, b1fd29e
-     - Mean, b1fd29e
-     - Share, b1fd29e
-     - Sigma, units
-     - Mean, units
-     - Share, units
+     - Sigma, extracted
+     - Mean, extracted
+     - Share, extracted
+     - Sigma, schematic
+     - Mean, schematic
+     - Share, schematic
    * - all
-     - 39.1 uA
-     - -3.4 uA
+     - 27.9 uA
+     - -8.1 uA
      - 100%
-     - 27.3 uA
+     - 27.1 uA
      - 3.2 uA
      - 100%
    * - TIA bleeds
-     - 28.9 uA
-     - -2.7 uA
-     - 55%
-     - 14.6 uA
+     - 12.9 uA
+     - -0.9 uA
+     - 21%
+     - 14.8 uA
      - 1.4 uA
-     - 29%
+     - 30%
    * - TIA current sources
-     - 11.4 uA
-     - -0.3 uA
-     - 8.5%
+     - 13.5 uA
+     - -2.8 uA
+     - 24%
      - 14.0 uA
      - 1.7 uA
-     - 26%
+     - 27%
    * - CG pair
-     - 1.6 uA
-     - 0.3 uA
-     - 0.2%
+     - 1.5 uA
+     - 0.1 uA
+     - 0.3%
      - 1.6 uA
      - 0.1 uA
      - 0.3%
    * - TIA loads
-     - 6.5 uA
-     - 1.3 uA
-     - 2.8%
-     - 7.3 uA
+     - 7.1 uA
+     - -0.9 uA
+     - 6.4%
+     - 7.1 uA
      - -0.4 uA
-     - 7.1%
+     - 6.8%
    * - LA1
-     - 16.7 uA
-     - -1.2 uA
-     - 18%
-     - 16.8 uA
+     - 17.4 uA
+     - -3.6 uA
+     - 39%
+     - 16.5 uA
      - 0.9 uA
-     - 38%
+     - 37%
    * - LA2
+     - 6.8 uA
+     - 0.3 uA
+     - 6.0%
      - 5.7 uA
-     - -0.5 uA
-     - 2.2%
-     - 5.8 uA
      - -0.3 uA
-     - 4.5%
+     - 4.4%
    * - buffer
-     - 2.2 uA
-     - -0.1 uA
-     - 0.3%
-     - 2.1 uA
-     - -0.3 uA
+     - 2.3 uA
+     - 0.0 uA
+     - 0.7%
+     - 2.0 uA
+     - -0.2 uA
      - 0.6%
    * - bias
      - 0
@@ -136,40 +200,84 @@ Sigma and mean of the input-referred offset over 100 samples, with each group's 
      - 0
      - 0
    * - root-sum-square of the groups
-     - 36.4 uA
+     - 27.5 uA
      -
-     - 87%
-     - 28.0 uA
+     - 97%
+     - 27.8 uA
      -
      - 106%
 
-The total less the sum of the groups has a sigma of 2.6 uA in the first run and 1.0 uA in the second. It holds
-the devices in no group, the bench's devices and the non-linearity of the larger samples. The output offset has a
-sigma of 165 mV and 122 mV, and the largest samples reach 0.43 V and 0.40 V, about half of the buffer's limited
-output, so for them the referral through the small-signal transimpedance is approximate. No mean exceeds 1.2
-times its sampling error (sigma over 10), so all are consistent with zero. The root-sum-square differs from the total by the chance
-correlation between groups in 100 samples. The bias block gives no offset because it feeds both halves through
-the same lines.
+The total less the sum of the groups has a sigma of 1.0 uA in both runs. It holds the devices in no group, the
+bench's devices and the non-linearity of the larger samples. The output offset has a sigma of 128 mV (extracted)
+and 124 mV (schematic), and the largest samples reach 0.39 V and 0.41 V, about half of the buffer's limited
+output, so for them the referral through the small-signal transimpedance is approximate. The root-sum-square
+differs from the total by the chance correlation between groups in 100 samples. The bias block gives no offset
+because it feeds both halves through the same lines.
 
-Both totals miss the offset budget of 10 uA, the second by a factor of 2.7. Splitting the devices into units
-halved the bleeds' sigma, and LA1, whose pair is still one 20-finger instance a side, now leads. The current
-sources rose from 11.4 uA to 14.0 uA although they were split too, which points to their degeneration, cut from
-50 to 35 ohm. The first run agrees with the
-first cut's mismatch run (30 to 37 uA, Sitlume receiver architecture, After the first cut), but its bleeds come
-out well above the 19 uA found there. An earlier run of this bench on the same cells, without the grounded copies
-and so with other draws for each group, gave 25.0 uA for the bleeds and the same 39.1 uA in all.
+A sigma from 100 samples has a sampling error of about 7%. A sample's seed does not give a device the same draws
+in both runs, because the extracted core takes more numbers before LA1 is reached, so the limiting stages and the
+buffer, which are the same schematics in both runs, differ by chance alone (LA1 17.4 against 16.5 uA, LA2 6.8
+against 5.7 uA). The mean of the extracted run, -8.1 uA, is 2.9 times its sampling error (sigma over 10), and
+60 of its 100 samples are negative. The layout adds no systematic offset: a run of the bench at tt without
+mismatch (``signoff sim signoff/rx.toml offset --corner tt``) gives an output offset below 0.1 uV on the
+extracted core. The mean is spread over the current sources (-2.8 uA) and LA1 (-3.6 uA), each about twice its
+sampling error, and LA1 is a schematic in both runs, so the mean is taken as chance. Every mean of the schematic
+run lies within 1.3 sampling errors of zero.
+
+Both totals miss the offset budget of 10 uA, by a factor of 2.8 (extracted) and 2.7 (schematic). The extracted
+core differs from the schematic in its bleeds, which fall from 14.8 to 12.9 uA when each 2-finger unit becomes two
+single-finger instances. The current sources and the CG pair change by less than their
+sampling error although their instances go from ten to forty, which points to the area-scaled draws and the
+degeneration resistors rather than the length draw. LA1, whose input pair is one 20-finger instance a side, has
+the largest share in both runs.
+
+LA1 and LA2 as units
+--------------------
+
+In a copy of the project, the input pairs of la_stage were written as five units a side (w=8u l=0.13u ng=4
+each, the same 20 fingers), and the bench was run as in the extracted run. The core's draws are then the same
+as in the extracted run sample by sample, and LA1's and LA2's are other draws.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Sigma, extracted
+     - Sigma, LA units
+   * - all
+     - 27.9 uA
+     - 24.6 uA
+   * - LA1
+     - 17.4 uA
+     - 13.3 uA
+   * - LA2
+     - 6.8 uA
+     - 3.9 uA
+   * - buffer
+     - 2.3 uA
+     - 1.9 uA
+
+Written as units, LA1 falls from 17.4 to 13.3 uA and LA2 from 6.8 to 3.9 uA, and the total from 27.9 to
+24.6 uA. The fall in LA1 is nearly three times the sampling error of the difference. The one draw of dL and dW
+for each 20-finger instance thus costs LA1 about 70% more variance than five units give, and LA1 drops from
+the largest share (39%) to the second (29%), behind the current sources (30%) and about level with the bleeds
+(28%). The TIA groups' sigmas are unchanged to 0.01 uA, because their draws are the same. The limiting stages
+are not drawn yet, so which form their figure takes has to follow their layout, and in the kit's model a layout
+with one instance a finger, as the core's extraction gives, would lower it further.
 
 The kit's length draw
 ---------------------
 
 The kit's mismatch model draws dL (2 nm) and dW (4 nm) once for each instance, whatever its number of fingers,
 besides a threshold and mobility draw that scales with the total area. At L = 0.13 um one length draw is about
-1.5% of the current of the whole device. In the first run the bleeds are one 10-finger instance a side, so one
-length error moves all ten fingers together. A one-off run of the bleed group's decks of the first run, edited by hand and not part
-of the target, shows the size of this. With the PMOS dL and dW draws set to zero, the bleed sigma falls from
-28.9 uA to 9.4 uA. With each bleed written as ten single-finger instances, it is 13.9 uA (100 samples each), close
-to the 14.6 uA of the five 2-finger units of the second run. Which form the netlist takes, and so the figure that
-the datasheet states, has to follow the layout.
+1.5% of the current of the whole device, and it moves every finger of the instance together. So the netlist's
+form sets the figure: a multi-finger instance is one length draw, a row of units or the extraction's single
+fingers are many. On the cells before the TIA core was split into units, where each bleed was one 10-finger
+instance a side, a schematic run of this bench gave 28.9 uA for the bleeds, 9.4 uA with the PMOS dL and dW
+draws set to zero by hand, and 13.9 uA with ten single-finger instances a side. The bleed figures on this page
+(14.8 uA for five units, 12.9 uA for ten fingers) follow the same trend. The extraction gives one instance a
+drawn finger, so the extracted run's figures are the ones that follow the layout, as far as the kit's model of
+the length draw holds for fingers drawn side by side.
 
 The kit's rppd mismatch draws its numbers of standard deviations as gauss(1, 1, 1), so every resistor is shifted
 by one sigma of its mismatch on average, and ``mm_ok=0`` leaves it shifted by exactly one sigma rather than at

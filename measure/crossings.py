@@ -16,6 +16,9 @@ SPECIFICATION_ROWS = {"transimpedance": "transimpedance", "bandwidth": "bandwidt
 # The op bench's post script ranks the same devices, so the worst device named here carries its figure.
 MACRO_PREFIX = "n.xdut"
 SWITCH_LEAVES = ("xs", "xi")
+
+# as the op bench's post: switches that are off and drawn dummies carry less
+LEAST_CURRENT = 1e-6
 LA_TAILS = {"la1_tail": "n.xdut.xla1.xt.", "la2_tail": "n.xdut.xla2.xt."}
 
 # columns: heading, figure, decimals
@@ -122,7 +125,7 @@ def macro_operating_point(path, margin_mv):
             raise MeasureError(f"{path}: {len(tails)} devices under {prefix} where one tail was expected")
         result[figure] = tails[0]["ids"] * 1e3
 
-    name, values = margins(devices, MACRO_PREFIX, SWITCH_LEAVES)[0]
+    name, values = margins(devices, MACRO_PREFIX, SWITCH_LEAVES, LEAST_CURRENT)[0]
     if abs(values["vsat"] * 1e3 - margin_mv) > 0.01:
         raise MeasureError(f"{path}: the worst margin is {values['vsat'] * 1e3:.3f} mV in {name}, "
                            f"but values.csv has {margin_mv:g} mV (another run?)")

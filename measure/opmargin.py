@@ -49,7 +49,7 @@ def innermost(name):
     return instances[-1] if instances else ""
 
 
-def margins(devices, prefix, exclude):
+def margins(devices, prefix, exclude, least_current=0.0):
     prefix = prefix.lower()
     chosen = {}
     for name, values in devices.items():
@@ -60,9 +60,12 @@ def margins(devices, prefix, exclude):
         missing = [key for key in NEEDED if key not in values]
         if missing:
             raise MeasureError(f"device {name} has no {', '.join(missing)}")
+        if abs(values["ids"]) < least_current:
+            continue
         chosen[name] = values
     if not chosen:
-        raise MeasureError(f"no MOSFET under {prefix} once {', '.join(exclude) or 'nothing'} is left out")
+        quiet = f", with devices under {least_current * 1e6:g} uA," if least_current else ""
+        raise MeasureError(f"no MOSFET under {prefix} once {', '.join(exclude) or 'nothing'}{quiet} is left out")
     return sorted(chosen.items(), key=lambda item: item[1]["vsat"])
 
 
@@ -71,11 +74,16 @@ def main(argv=None):
     arguments.add_argument("--prefix", default="n.xdut")
     arguments.add_argument("--exclude-leaf", default="xs,xi",
                            help="skip devices whose innermost instance starts so (switches, gates)")
+    arguments.add_argument("--least-current-ua", type=float, default=0.0,
+                           help="skip devices that carry less: switches that are off, and the dummies "
+                                "of an extracted layout, whose instance names say nothing")
     arguments.add_argument("--name", default="vsat_min_mv", help="figure name to print")
     options = arguments.parse_args(argv)
+    if not options.least_current_ua >= 0:
+        raise MeasureError(f"--least-current-ua must be 0 or more, not {options.least_current_ua:g}")
     exclude = [leaf.strip().lower() for leaf in options.exclude_leaf.split(",") if leaf.strip()]
     devices = read_show(run_folder(options.dir) / "show.txt")
-    ranked = margins(devices, options.prefix, exclude)
+    ranked = margins(devices, options.prefix, exclude, options.least_current_ua * 1e-6)
     print(f"opmargin: five worst of {len(ranked)} devices", file=sys.stderr)
     print(f"  {'device':<44} {'vsat mV':>9} {'vds V':>8} {'vdss V':>8} {'ids uA':>9}", file=sys.stderr)
     for name, values in ranked[:5]:

@@ -305,7 +305,8 @@ def test_extracted_capacitors_carry_no_mismatch(tmp_path):
      r"xmblp1 .* belongs to 2 groups \(tia_bleeds, tia_sources\)"),
     (SCHEMATIC, ("xmcgn1 outn vcg sn vss sg13_lv_nmos", "xmcgn1 outn vbp vdd vdd sg13_lv_pmos"),
      r"xmcgn1 .* belongs to 2 groups \(tia_bleeds, cg_pair\)"),
-    (SCHEMATIC, ("xrdn dn vss vss rppd", "xrdn dn vss vss cap_cmim"), r"xrdn .* belongs to 2 groups \(tia_sources, ungrouped\)"),
+    (SCHEMATIC, ("xrdn dn vss vss rppd", "xrdn dn vss vss cap_cmim"),
+     r"xrdn .* belongs to 2 groups \(tia_sources, ungrouped\)"),
 ])
 def test_core_group_faults(tmp_path, core, change, message):
     assert change[0] in core

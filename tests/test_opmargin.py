@@ -77,6 +77,22 @@ def test_prefix_and_leaf_rules(tmp_path, capsys):
     assert capsys.readouterr().out == "vsat_min_mv = 30\n"
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_current(tmp_path, capsys, order):
+    blocks = [block("n.xdut.xtia.x4.nsg13_lv_nmos", -0.11, ids=2e-9),
+              block("n.xdut.xtia.x7.nsg13_lv_pmos", 0.045, ids=-3e-4),
+              block("n.xdut.xtia.x9.nsg13_lv_nmos", 0.06, ids=4e-4)]
+    write_show(tmp_path, *blocks[::order])
+    measure_in(tmp_path, "--least-current-ua", "1")
+    assert capsys.readouterr().out == "vsat_min_mv = 45\n"
+    measure_in(tmp_path)
+    assert capsys.readouterr().out == "vsat_min_mv = -110\n"
+    with pytest.raises(MeasureError, match="with devices under 500 uA, is left out"):
+        measure_in(tmp_path, "--least-current-ua", "500")
+    with pytest.raises(MeasureError, match="must be 0 or more"):
+        measure_in(tmp_path, "--least-current-ua", "-1")
+
+
 def test_innermost_instance():
     assert innermost("n.xdut.xtia.xm3.nsg13_lv_nmos") == "xm3"
     assert innermost("n.xm3.nsg13_lv_nmos") == "xm3"
