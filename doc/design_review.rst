@@ -94,7 +94,8 @@ Plan before the first cut
    * - R11
      - moderate
      - The 80 ns wake bench is the longest run, about 9 minutes.
-     - The wake bench is 50 ns. A whole ``signoff run`` took 81 to 99 s on 8 cores, and all of CI under 2 minutes.
+     - The wake bench was 50 ns. It now records 150 ns, so that a failed hold switch gives a figure, with 4 ps
+       steps. All of CI took 11 minutes on 8 cores, about 7 of them in the macro's rows.
      - CI wall time, in the README.
    * - C1
      - serious

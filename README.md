@@ -1,6 +1,6 @@
 # Sitlume
 
-Sitlume is a 10 Gb/s differential optical receiver front end for IHP SG13G2, built as a hard macro for the receive lanes of a short-reach 850 nm link chip. A flip-chip GaAs p-i-n photodiode drives one input through an on-chip 4 pF cap_cmim coupling capacitor, and a matched 250 fF dummy sits on the other input. A differential common-gate TIA with shunt inductive peaking converts the current, two limiting stages and a CML buffer bring it to full swing, and the buffer drives the CDR slicer of the link chip. A bias block mirrors one bench reference current into every stage and handles power-down, during which the coupling-capacitor nodes are held at their operating bias so that wake-up never waits on a recharge.
+Sitlume is a 10 Gb/s differential optical receiver front end for IHP SG13G2, built as a hard macro for the receive lanes of a short-reach 850 nm link chip. A flip-chip GaAs p-i-n photodiode drives one input through an on-chip 4 pF cap_cmim coupling capacitor, and a matched 250 fF dummy sits on the other input. A differential common-gate TIA with shunt inductive peaking converts the current, two limiting stages and a CML buffer bring it to full swing, and the buffer drives the CDR slicer of the link chip. A bias block mirrors one bench reference current into every stage and handles power-down, during which the coupling-capacitor nodes are held at their operating bias so that wake-up never waits on a recharge. The TIA core and its coupling capacitors are drawn, and every row runs on the extracted core.
 
 Every circuit is hand-written SPICE on 1.2 V sg13_lv devices, rppd resistors and cap_cmim capacitors. The peaking inductors are a lumped model with a Q of 8 at 5 GHz, because the kit has no inductor model for ngspice.
 
@@ -29,26 +29,37 @@ Every circuit is hand-written SPICE on 1.2 V sg13_lv devices, rppd resistors and
 
 ## Results
 
-The macro receives PRBS7 at 10 Gb/s with no bit error at all five corners. The table gives the worst corner of each row of the specification. All figures come from the schematic (no block is drawn yet), simulated with ngspice by `signoff run signoff/rx.toml` on the committed cells.
+The macro receives PRBS7 at 10 Gb/s with no bit error at all five corners. The table gives the worst corner of each row of the specification. The TIA core is drawn, and every figure comes from `signoff run signoff/rx.toml` with the core extracted from its layout (capacitance only) and the other blocks as schematics with wire loads. signoff's own tables call such a run "on the schematic", because most blocks still are.
 
 | Row | Limit | Worst figure | Where | Status | Source |
 |---|---|---|---|---|---|
-| Transimpedance at 100 MHz | at least 60 dBohm | 65.5 dBohm (73.3 at tt) | ss_hot_lowr | met | schematic, signoff run |
-| -3 dB bandwidth | at least 5 GHz | 3.87 GHz (4.55 at tt) | ss_hot | missed | schematic, signoff run |
-| Eye height, PRBS7, 200 uA pp | at least 250 mV | 267 mV (628 at tt) | ss_hot_lowr | met | schematic, signoff run |
-| Eye height, 8 mismatch samples | at least 250 mV | 31 mV (2 of 8 below) | tt | missed | schematic, signoff run |
-| Input-referred noise | at most 3 uA | 2.57 uA (2.25 at tt) | ff_hot | met | schematic, signoff run |
-| Wake-up | at most 30 ns | 8.4 ns | ss_hot_lowr | met | schematic, signoff run |
-| Power-down current | at most 10 uA | 4.3 uA | ff_hot | met | schematic, signoff run |
-| Active power | at most 50 mW | 18.6 mW | tt | met | schematic, signoff run |
-| Bit errors | 0 | 0 | every corner | met | schematic, signoff run |
+| Transimpedance at 100 MHz | at least 60 dBohm | 65.9 dBohm (73.5 at tt) | ss_hot_lowr | met | extracted core, signoff run |
+| -3 dB bandwidth | at least 5 GHz | 4.05 GHz (4.81 at tt) | ss_hot | missed | extracted core, signoff run |
+| Eye height, PRBS7, 200 uA pp | at least 250 mV | 264 mV (641 at tt) | ss_hot_lowr | met | extracted core, signoff run |
+| Eye height, 8 mismatch samples | at least 250 mV | 241 mV (1 of 8 below) | tt | missed | extracted core, signoff run |
+| Input-referred noise | at most 3 uA | 2.78 uA (2.52 at tt) | ff_hot | met | extracted core, signoff run |
+| Wake-up | at most 30 ns | 9.0 ns | ss_hot_lowr | met | extracted core, signoff run |
+| Power-down current | at most 10 uA | 4.3 uA | ff_hot | met | extracted core, signoff run |
+| Active power | at most 50 mW | 18.6 mW | tt | met | extracted core, signoff run |
+| Bit errors | 0 | 0 | every corner | met | extracted core, signoff run |
 | Model bandwidth against transistors | at most 10% | not built | | open | |
 
-The stretch rows (6.5 GHz, 2 uA) are missed. Open items, with their reasons, are listed in `signoff/pending`. The block figures and operating-point margins are in `doc/first_cut.rst`, the design review in `doc/design_review.rst`, and the design failures met on the way in `doc/notes/`.
+The stretch rows (6.5 GHz, 2 uA) are missed. The bandwidth and the eye under mismatch are open after three recorded attempts each, with their analysis in `doc/notes/bandwidth-budget.md` and `doc/notes/offset-attempts.md`. Open items, with their reasons, are listed in `signoff/pending`.
+
+The drawn core is 12,769 um2, DRC clean and LVS matched (`signoff run signoff/tia_core.toml`). Extraction takes the TIA loaded by LA1 from 5.97 to 5.41 GHz at ss_hot, and the macro from 4.23 to 4.05 GHz. The untrimmed input-referred offset has a sigma of 27.9 uA on the extracted core and 27.1 uA on the schematic (`make offset`, 100 samples at tt), against the plan's goal of 10 uA.
+
+| Document | Contents |
+|---|---|
+| doc/blocks.rst | blocks alone at tt and ss_hot, every row and the eye margin at every corner, operating-point margins and tail currents, the drawn core |
+| doc/offset.rst | the offset by group of devices, schematic and extracted |
+| doc/crossings.rst | the blocks at the crossings of the specification's ranges |
+| doc/design_review.rst | the reviews of the plan, the first cut and the one proposed change of architecture |
+| doc/plan.rst | the plan changes after the first cut |
+| doc/notes/ | the design failures met on the way, with cause and fix |
 
 ![PRBS7 eye at tt](doc/eye_tt.png)
 
-The eye above is the receiver's main job at the typical corner (schematic, `make eye CORNER=tt`).
+The eye above is the receiver's main job at the typical corner (extracted core, `make eye CORNER=tt`).
 
 ## Use
 
@@ -56,23 +67,30 @@ The receiver's main job at one corner, the PRBS7 eye with its plot in `doc/eye_C
 
     make eye CORNER=tt
 
-The tests: the measurement unit tests, the whole sign-off, and the operating-point and block benches at their corners:
+The tests: the measurement unit tests, the layout, the whole sign-off of the macro and of the drawn core, and the operating-point and block benches at their corners:
 
     make check
 
-`make sim BENCH=wake CORNER=ss_cold` runs one bench at one corner while designing. CI (`.ci/run`, which installs the Python packages and calls `make check`) took under 2 minutes on 8 cores on a clean clone of this landing (96 s and 113 s in two runs).
+CI also plants two deliberate faults, each in a copy of the project: `tests/faults/hold_switch.patch` leaves out the hold switches of one CG source in the schematic and the layout alike, which the wake-up row must catch, and `tests/faults/layout_cg_finger.patch` draws one CG unit to the wrong output, which LVS must catch.
+
+`make sim BENCH=wake CORNER=ss_cold` runs one bench at one corner while designing. `make layout` draws the TIA core into `build/gds/tia_core.gds`, and `make layout/tia_core.png` draws its picture.
+
+Two longer runs stay out of CI, and their results are recorded in doc/: `make offset` (100 mismatch samples at tt with the offset by group, about 30 CPU minutes) and `make crossings` (the block benches, operating point, transimpedance and power-down current at twelve crossings of the supply, temperature, process and passive ranges, about 3 CPU minutes). `make crossings` ends in error while a row misses at a crossing, after writing its page.
+
+CI (`.ci/run`, which installs the Python packages and calls `make check`) took 11 minutes on 8 cores on a clean clone of this landing. The wake-up bench sets that time: it records 150 ns, so that a macro whose hold switches fail still settles within the record and gives a figure.
 
 ## Tools
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with the packages of `requirements.txt` (numpy, pytest, and matplotlib for the eye plot), and `signoff`, the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. Today it ends SIGNOFF OPEN, because the rows and parts in `signoff/pending` are not met or not built yet. The measurements use numpy alone, so scipy is not installed.
+The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` (its KLayout PCells draw the core), Python 3.11 with the packages of `requirements.txt` (numpy, pytest, matplotlib for the plots, and klayout for the layout script), and `signoff`, the project's sign-off command, which runs KLayout's DRC, Magic and Netgen on the drawn core. Its last line is the verdict, and only SIGNOFF PASS is signed off. Today both configurations end SIGNOFF OPEN, because the rows and parts in `signoff/pending` are not met or not built yet. The measurements need only interpolation, sorting and statistics, which numpy gives, so scipy is not installed.
 
 ## Repository
 
 | Path | Contents |
 |---|---|
 | cells/ | one block a file: tia_core, tia, la_stage, cml_buf, bias, rx_top |
-| benches/ | ngspice decks for each row, block benches, the slicer model, the bench harness and stimuli |
-| measure/ | eye, bandwidth, wake-up and operating-point measurements |
-| tests/ | pytest tests of the measurements, with their inputs in tests/cases |
-| signoff/ | rx.toml, the copy of the locked limits, pending |
-| doc/ | design review, block results, notes |
+| layout/ | the TIA core's klayout.db script and the generator of its picture |
+| benches/ | ngspice decks for each row, block benches, the offset bench, the crossings configuration, the slicer model, the bench harness and stimuli |
+| measure/ | eye, bandwidth, wake-up, operating-point, offset and crossings measurements |
+| tests/ | pytest tests of the measurements, with their inputs in tests/cases, and the planted faults in tests/faults |
+| signoff/ | rx.toml (the macro), tia_core.toml (the drawn core), the copies of the locked limits, pending |
+| doc/ | block results, offset, crossings, design review, plan changes, notes |
