@@ -15,8 +15,6 @@ xla2 la1p la1n la2p la2n vbt vdd 0 la_stage
 vpdn pd_n 0 {vdd}
 
 * wire loads as in rx_top
-cwtp tiap 0 10f
-cwtn tian 0 10f
 cw1p la1p 0 10f
 cw1n la1n 0 10f
 cwcg vcg 0 20f

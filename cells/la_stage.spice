@@ -14,8 +14,8 @@ xmn outp inn tail vss sg13_lv_nmos w=40u l=0.13u ng=20
 xt tail vbt vss vss sg13_lv_nmos w=420u l=0.13u ng=105 $ 105 fingers of the master's 4u, 3.9 mA at tt, 0.95 uA leakage at ff_hot
 
 * neutralization
-* Each input drives the output of its own polarity through 45 fF, 2.4 times the pair's Cgd.
+* Each input drives the output of its own polarity through 40 fF, 2.15 times the pair's Cgd.
 * The excess over Cgd is positive feedback, and the block bench checks its peaking and step overshoot from a TIA-like source.
-xcnp inp outp cap_cmim w=5.4u l=5.4u
-xcnn inn outn cap_cmim w=5.4u l=5.4u
+xcnp inp outp cap_cmim w=5.1u l=5.1u
+xcnn inn outn cap_cmim w=5.1u l=5.1u
 .ends

@@ -7,8 +7,7 @@ xla2 la1p la1n la2p la2n vbt vdd vss la_stage
 xbuf la2p la2n outp outn vbt vdd vss cml_buf
 
 * estimated wire loads, 10 fF a side between stages
-cwtp tiap vss 10f
-cwtn tian vss 10f
+* The TIA outputs carry none: the drawn core's extracted output buses run to its edge, where LA1 is placed.
 cw1p la1p vss 10f
 cw1n la1n vss 10f
 cw2p la2p vss 10f
