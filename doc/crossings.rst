@@ -117,62 +117,62 @@ gain over the 100 MHz gain.
      - Buffer bandwidth, GHz
      - Buffer peaking, dB
    * - ss_108_cold
-     - 210
-     - 6.04
+     - 209
+     - 6.16
      - 2.60
-     - 6.14
-     - 0.21
+     - 6.21
+     - 0.02
      - 2.49
-     - 6.44
-     - 0.42
+     - 6.62
+     - 0.48
      - 2.79
      - 5.99
      - 0.00
    * - ff_108_hot
-     - 203
-     - 5.78
+     - 202
+     - 5.82
      - 2.61
-     - 6.36
-     - 0.02
+     - 6.45
+     - 0.00
      - 2.23
-     - 6.38
-     - 0.22
+     - 6.56
+     - 0.28
      - 2.70
      - 6.49
      - 0.00
    * - ss_108_cold_lowr
      - 192
-     - 6.51
+     - 6.67
      - 2.38
-     - 6.61
-     - 0.12
+     - 6.69
+     - 0.00
      - 2.44
-     - 6.83
-     - 0.23
+     - 7.01
+     - 0.28
      - 2.53
      - 6.53
      - 0.00
    * - ss_108_hot_lowr
-     - 187
-     - 6.20
+     - 186
+     - 6.34
      - 2.19
-     - 6.57
+     - 6.66
      - 0.00
      - 2.10
-     - 6.73
-     - 0.11
+     - 6.92
+     - 0.15
      - 2.30
      - 6.71
      - 0.00
    * - ff_108_cold_highr
-     - 223
-     - 5.79
+     - 222
+     - 5.85
      - 3.17
-     - 5.76
-     - 0.09
+     - 5.84
+     - 0.00
      - 2.33
-     - 6.10
-     - 0.61
+     - 6.26
+     - 0.69
      - 3.30
      - 5.94
      - 0.00
@@ -180,83 +180,83 @@ gain over the 100 MHz gain.
      - 219
      - 5.28
      - 2.74
-     - 5.97
-     - 0.02
+     - 6.07
+     - 0.00
      - 2.16
-     - 5.94
-     - 0.26
+     - 6.10
+     - 0.32
      - 2.83
      - 6.23
      - 0.00
    * - ff_132_cold_highr
      - 223
-     - 6.25
+     - 6.28
      - 3.45
-     - 6.32
-     - 1.19
+     - 6.38
+     - 0.73
      - 3.26
-     - 6.51
-     - 0.97
+     - 6.68
+     - 1.07
      - 3.54
      - 5.76
      - 0.00
    * - ff_132_hot_highr
      - 223
-     - 5.41
+     - 5.32
      - 2.90
-     - 6.55
-     - 0.65
+     - 6.63
+     - 0.35
      - 2.85
-     - 6.39
-     - 0.57
+     - 6.57
+     - 0.65
      - 3.10
      - 6.02
      - 0.00
    * - sf_108_cold
      - 206
-     - 6.17
+     - 6.29
      - 2.70
-     - 6.14
-     - 0.16
+     - 6.21
+     - 0.00
      - 2.45
-     - 6.48
-     - 0.45
+     - 6.66
+     - 0.52
      - 2.88
      - 6.06
      - 0.00
    * - sf_108_hot
-     - 201
-     - 5.84
+     - 200
+     - 5.93
      - 2.45
-     - 6.16
+     - 6.25
      - 0.00
      - 2.15
-     - 6.36
-     - 0.23
+     - 6.53
+     - 0.29
      - 2.55
      - 6.24
      - 0.00
    * - fs_108_cold
      - 209
-     - 6.14
+     - 6.24
      - 2.89
-     - 6.17
-     - 0.12
+     - 6.25
+     - 0.00
      - 2.43
-     - 6.50
-     - 0.47
+     - 6.68
+     - 0.54
      - 3.02
      - 6.20
      - 0.00
    * - fs_108_hot
      - 206
-     - 5.74
+     - 5.79
      - 2.57
-     - 6.28
-     - 0.01
+     - 6.37
+     - 0.00
      - 2.20
-     - 6.39
-     - 0.23
+     - 6.56
+     - 0.28
      - 2.65
      - 6.40
      - 0.00
@@ -293,7 +293,7 @@ and the masters.
      - 0.78
    * - ff_108_hot
      - 4.20
-     - 0.752
+     - 0.753
      - 3.69
      - 0.615
      - 2.45
@@ -313,7 +313,7 @@ and the masters.
      - 0.78
    * - ss_108_hot_lowr
      - 3.46
-     - 0.810
+     - 0.811
      - 2.84
      - 0.757
      - 2.60
@@ -323,7 +323,7 @@ and the masters.
      - 0.86
    * - ff_108_cold_highr
      - 3.86
-     - 0.745
+     - 0.746
      - 3.42
      - 0.615
      - 1.82
@@ -333,7 +333,7 @@ and the masters.
      - 0.93
    * - ff_108_hot_highr
      - 4.18
-     - 0.730
+     - 0.731
      - 3.68
      - 0.573
      - 2.02
@@ -343,7 +343,7 @@ and the masters.
      - 1.00
    * - ff_132_cold_highr
      - 4.78
-     - 0.918
+     - 0.919
      - 4.18
      - 0.751
      - 3.26
@@ -373,7 +373,7 @@ and the masters.
      - 0.83
    * - sf_108_hot
      - 3.70
-     - 0.786
+     - 0.787
      - 3.05
      - 0.696
      - 2.31
@@ -383,7 +383,7 @@ and the masters.
      - 0.91
    * - fs_108_cold
      - 3.58
-     - 0.774
+     - 0.775
      - 3.21
      - 0.682
      - 2.25
@@ -393,7 +393,7 @@ and the masters.
      - 0.86
    * - fs_108_hot
      - 3.93
-     - 0.755
+     - 0.756
      - 3.47
      - 0.643
      - 2.40
@@ -425,84 +425,84 @@ A figure that misses its row is marked.
      - Power-down current, uA (at most 10)
    * - ss_108_cold
      - xla2.xt
-     - -76
+     - -77
      - 68
-     - 2.48
+     - 2.49
      - 2.19
-     - 71.0
-     - 4.38 (**missed**)
+     - 70.9
+     - 4.31 (**missed**)
      - 0.00
    * - ff_108_hot
      - xla2.xt
      - -136
-     - 58
+     - 57
      - 3.79
      - 2.43
      - 70.5
-     - 4.23 (**missed**)
+     - 4.14 (**missed**)
      - 3.58
    * - ss_108_cold_lowr
      - xla2.xt
      - -70
-     - 65
+     - 64
      - 2.63
      - 2.31
-     - 68.6
-     - 4.66 (**missed**)
+     - 68.5
+     - 4.60 (**missed**)
      - 0.00
    * - ss_108_hot_lowr
      - xla2.xt
      - -98
-     - 22
+     - 21
      - 2.93
-     - 2.47
+     - 2.46
      - 65.8
-     - 4.32 (**missed**)
+     - 4.26 (**missed**)
      - 0.10
    * - ff_108_cold_highr
      - xla2.xt
      - -110
      - 99
      - 3.22
-     - 2.17
+     - 2.16
      - 75.5
-     - 4.35 (**missed**)
+     - 4.29 (**missed**)
      - 0.01
    * - ff_108_hot_highr
      - xla2.xt
      - -143
      - 60
-     - 3.60
+     - 3.61
      - 2.20
      - 72.2
-     - 3.94 (**missed**)
+     - 3.85 (**missed**)
      - 3.58
    * - ff_132_cold_highr
      - xla2.xt
      - -112
-     - 103
-     - 4.83
+     - 104
+     - 4.84
      - 2.68
      - 79.0
-     - 4.89 (**missed**)
+     - 4.86 (**missed**)
      - 0.02
    * - ff_132_hot_highr
      - xla2.xt
      - -140
-     - 31
-     - 5.16
-     - 2.72
+     - 32
+     - 5.17
+     - 2.71
      - 74.2
-     - 4.25 (**missed**)
+     - 4.12 (**missed**)
      - 4.28
    * - sf_108_cold
      - xla2.xt
-     - -89
+     - -90
      - 70
      - 2.75
      - 2.19
-     - 71.6
-     - 4.48 (**missed**)
+     - 71.5
+     - 4.41 (**missed**)
      - 0.00
    * - sf_108_hot
      - xla2.xt
@@ -511,25 +511,25 @@ A figure that misses its row is marked.
      - 3.09
      - 2.30
      - 68.8
-     - 4.16 (**missed**)
+     - 4.09 (**missed**)
      - 0.35
    * - fs_108_cold
      - xla2.xt
-     - -90
+     - -91
      - 101
      - 3.05
-     - 2.43
+     - 2.42
      - 72.9
-     - 4.52 (**missed**)
+     - 4.44 (**missed**)
      - 0.00
    * - fs_108_hot
      - xla2.xt
      - -122
      - 64
-     - 3.41
-     - 2.54
+     - 3.42
+     - 2.53
      - 70.2
-     - 4.20 (**missed**)
+     - 4.10 (**missed**)
      - 1.63
 
 Misses

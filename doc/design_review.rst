@@ -109,8 +109,8 @@ Plan before the first cut
      - serious
      - With 150 fF or more on the TIA output the output pole cannot reach the 6.5 GHz TIA budget at ss_hot. The
        output RC must stay at 32 ps or less, LA1 and the bleed included.
-     - Still open, see F7. The drawn output node carries about 160 fF with LA1, and the TIA alone reaches
-       4.9 GHz at ss_hot on the extracted core.
+     - Still open, see F7. The drawn output node carries about 117 fF with LA1 at 1 GHz, and the TIA alone
+       reaches 5.5 GHz at ss_hot on the extracted core.
      - ``signoff`` tia_bandwidth row of signoff/tia_core.toml, ``make blocks`` and the bandwidth row.
    * - C3
      - serious
@@ -144,7 +144,7 @@ First cut and revised plan
        4.0 GHz there, with no peaking in the whole response.
      - The budget is split into the TIA (7.5 GHz) and the chain (7 GHz) at ss_hot. The chain is now shaped by
        neutralization and the peaking inductor is re-sized on the extracted node. The row is still missed
-       (about 4.1 GHz at ss_hot, extracted) after three recorded cuts, and stands in signoff/pending with the
+       (4.0 GHz at ss_hot, extracted) after three recorded cuts, and stands in signoff/pending with the
        analysis in doc/notes/bandwidth-budget.md.
      - ``signoff`` bandwidth row, the tia_bandwidth row of signoff/tia_core.toml, ``make blocks``.
    * - F2
@@ -153,8 +153,9 @@ First cut and revised plan
        the 8 seeds closed the eye.
      - The kit draws dL and dW once per instance, so the core's matched devices are written as the units that
        the layout draws, and the extracted core has one instance per finger. ``make offset`` gives the sigma by
-       group on the schematic and on the extracted core (doc/offset.rst). The eye row under mismatch is met. The
-       sigma is still above the 10 uA goal, because LA1 and the bleeds cannot grow without costing bandwidth.
+       group on the schematic and on the extracted core (doc/offset.rst). The eye row under mismatch is met, by
+       12 mV in its weakest sample. The sigma is still near 28 uA against the 10 uA goal, because LA1 and the
+       TIA's sources and bleeds cannot grow without costing bandwidth (doc/notes/offset-attempts.md).
      - ``signoff`` eye_mismatch row, ``make offset``.
    * - F3
      - serious
@@ -186,7 +187,7 @@ First cut and revised plan
      - The TIA's own output node already used the 32 ps budget before LA1 was added.
      - The node was measured by its admittances (bleed 31 fF, CG 50 fF, neutralized LA1 25 fF, wire 10 fF at
        ss_hot, schematic), and the layout adds about 17 fF. The CG width sweep and a tapered LA1 gave no net
-       gain. The TIA reaches 4.9 GHz at ss_hot extracted, against the 7.5 GHz budget, and its own row is pending.
+       gain. The TIA reaches 5.5 GHz at ss_hot extracted, against the 7.5 GHz budget, and its own row is pending.
      - tia_bandwidth row of signoff/tia_core.toml (extracted core), ``make blocks``.
    * - F8
      - serious

@@ -4,9 +4,9 @@ Input-referred offset from mismatch
 The offset of the Sitlume receiver comes from device mismatch alone, because the two halves are drawn alike and
 the photodiode's DC current stops at the coupling capacitor. The TIA core is drawn, and signoff/rx.toml runs it
 as its extracted layout (capacitance only), while LA1, LA2, the buffer and the bias block are still schematics.
-Every figure on this page comes from 100 fixed-seed mismatch samples at tt, simulated with ngspice on the cells as
-committed with this page. Two runs are given, and a third, outside the make target, tries one change to the
-limiting stages.
+Every figure on this page comes from 100 fixed-seed mismatch samples at tt, simulated with ngspice. Two runs
+are on the cells as committed with this page, and a third, outside the make target and on the cut before the
+final one, tries one change to the limiting stages.
 
 .. list-table::
    :header-rows: 1
@@ -33,24 +33,10 @@ Run
 
 ``make offset`` runs ``signoff sim signoff/rx.toml offset --corner tt --samples 100 -j 4 --out build/offset/sim``
 and then ``python3 -m measure.offset build/offset/sim --samples 100``, which prints the table below from the
-figures of each sample. The runs on this page used ``-j 2`` on a shared machine, with the output folders
-``build/offset/extracted`` and ``build/offset/schematic``, and the schematic run added ``--schematic``.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Run
-     - CPU time
-     - Wall time
-   * - extracted
-     - 27.2 min
-     - 14.0 min
-   * - schematic
-     - 17.9 min
-     - 9.7 min
-   * - LA units
-     - 28.5 min
-     - 14.4 min
+figures of each sample. The extracted run on this page is ``make offset``, which took 14 minutes on the clock
+on a shared machine. The schematic run is the same command with ``--schematic``, ``-j 6`` and the output folder
+``build/offset/schematic``, and took about 5 minutes. The experiment with the limiting stages as units took
+28.5 CPU minutes with two runs at a time.
 
 The extracted runs take longer because their core has 108 transistors and resistors where the schematic has 38.
 
@@ -137,51 +123,51 @@ Sigma and mean of the input-referred offset over 100 samples, with each group's 
      - Mean, schematic
      - Share, schematic
    * - all
-     - 27.9 uA
-     - -8.1 uA
+     - 27.7 uA
+     - -4.4 uA
      - 100%
      - 27.1 uA
      - 3.2 uA
      - 100%
    * - TIA bleeds
-     - 12.9 uA
-     - -0.9 uA
-     - 21%
+     - 12.4 uA
+     - -0.4 uA
+     - 20%
      - 14.8 uA
      - 1.4 uA
      - 30%
    * - TIA current sources
-     - 13.5 uA
-     - -2.8 uA
-     - 24%
+     - 14.4 uA
+     - -0.9 uA
+     - 27%
      - 14.0 uA
      - 1.7 uA
      - 27%
    * - CG pair
      - 1.5 uA
-     - 0.1 uA
+     - -0.4 uA
      - 0.3%
      - 1.6 uA
      - 0.1 uA
      - 0.3%
    * - TIA loads
-     - 7.1 uA
-     - -0.9 uA
-     - 6.4%
+     - 6.0 uA
+     - 0.8 uA
+     - 4.6%
      - 7.1 uA
      - -0.4 uA
-     - 6.8%
+     - 6.9%
    * - LA1
-     - 17.4 uA
+     - 17.5 uA
      - -3.6 uA
-     - 39%
-     - 16.5 uA
+     - 40%
+     - 16.6 uA
      - 0.9 uA
      - 37%
    * - LA2
      - 6.8 uA
      - 0.3 uA
-     - 6.0%
+     - 6.1%
      - 5.7 uA
      - -0.3 uA
      - 4.4%
@@ -202,48 +188,48 @@ Sigma and mean of the input-referred offset over 100 samples, with each group's 
    * - root-sum-square of the groups
      - 27.5 uA
      -
-     - 97%
-     - 27.8 uA
+     - 98%
+     - 27.9 uA
      -
      - 106%
 
-The total less the sum of the groups has a sigma of 1.0 uA in both runs. It holds the devices in no group, the
-bench's devices and the non-linearity of the larger samples. The output offset has a sigma of 128 mV (extracted)
-and 124 mV (schematic), and the largest samples reach 0.39 V and 0.41 V, about half of the buffer's limited
-output, so for them the referral through the small-signal transimpedance is approximate. The root-sum-square
-differs from the total by the chance correlation between groups in 100 samples. The bias block gives no offset
-because it feeds both halves through the same lines.
+The total less the sum of the groups has a sigma of 1.3 uA (extracted) and 1.0 uA (schematic). It holds the
+devices in no group, the bench's devices and the non-linearity of the larger samples. The output offset has a
+sigma of 125 mV (extracted) and 123 mV (schematic), and the largest samples reach 0.40 V, about half of the
+buffer's limited output, so for them the referral through the small-signal transimpedance is approximate. The
+root-sum-square differs from the total by the chance correlation between groups in 100 samples. The bias block
+gives no offset because it feeds both halves through the same lines.
 
 A sigma from 100 samples has a sampling error of about 7%. A sample's seed does not give a device the same draws
 in both runs, because the extracted core takes more numbers before LA1 is reached, so the limiting stages and the
-buffer, which are the same schematics in both runs, differ by chance alone (LA1 17.4 against 16.5 uA, LA2 6.8
-against 5.7 uA). The mean of the extracted run, -8.1 uA, is 2.9 times its sampling error (sigma over 10), and
-60 of its 100 samples are negative. The layout adds no systematic offset: a run of the bench at tt without
-mismatch (``signoff sim signoff/rx.toml offset --corner tt``) gives an output offset below 0.1 uV on the
-extracted core. The mean is spread over the current sources (-2.8 uA) and LA1 (-3.6 uA), each about twice its
-sampling error, and LA1 is a schematic in both runs, so the mean is taken as chance. Every mean of the schematic
-run lies within 1.3 sampling errors of zero.
+buffer, which are the same schematics in both runs, differ by chance alone (LA1 17.5 against 16.6 uA, LA2 6.8
+against 5.7 uA). The mean of the extracted run, -4.4 uA, is 1.6 times its sampling error (sigma over 10), and
+58 of its 100 samples are negative. A run of the bench at tt without mismatch (``signoff sim signoff/rx.toml
+offset --corner tt``) gives an output offset below 0.1 uV on the extracted core, so the layout adds no
+systematic offset, and the means are taken as chance.
 
-Both totals miss the offset budget of 10 uA, by a factor of 2.8 (extracted) and 2.7 (schematic). The extracted
-core differs from the schematic in its bleeds, which fall from 14.8 to 12.9 uA when each 2-finger unit becomes two
-single-finger instances. The current sources and the CG pair change by less than their
-sampling error although their instances go from ten to forty, which points to the area-scaled draws and the
-degeneration resistors rather than the length draw. LA1, whose input pair is one 20-finger instance a side, has
-the largest share in both runs.
+Both totals miss the offset goal of 10 uA, by a factor of 2.8 (extracted) and 2.7 (schematic). The extracted
+core differs from the schematic in its bleeds, which fall from 14.8 to 12.4 uA when each 2-finger unit becomes
+two single-finger instances. The current sources and the CG pair change by about their sampling error although
+their instances go from ten to forty, which points to the area-scaled draws and the degeneration resistors
+rather than the length draw. LA1, whose input pair is one 20-finger instance a side, has the largest share in
+both runs.
 
 LA1 and LA2 as units
 --------------------
 
 In a copy of the project, the input pairs of la_stage were written as five units a side (w=8u l=0.13u ng=4
-each, the same 20 fingers), and the bench was run as in the extracted run. The core's draws are then the same
-as in the extracted run sample by sample, and LA1's and LA2's are other draws.
+each, the same 20 fingers), and the bench was run as in the extracted run. That copy held the cells of the cut
+before the final one, whose LA neutralization, peaking inductor and TIA output wire load differ. Those move
+the transimpedance at 100 MHz by under 0.3%, and the extracted run of the same cut is the comparison below.
+The core's draws are the same in both sample by sample, and LA1's and LA2's are other draws.
 
 .. list-table::
    :header-rows: 1
 
    * - Group
-     - Sigma, extracted
-     - Sigma, LA units
+     - Sigma, one instance a side
+     - Sigma, five units a side
    * - all
      - 27.9 uA
      - 24.6 uA

@@ -61,9 +61,10 @@ These are sizes and netlist form, not topology:
   its own mismatch draw. The extracted core goes one step further, with one instance per drawn finger.
 - The input coupling capacitors have their bottom plates (Metal5) on the pin side, where the photodiode's
   250 fF already sits, and not on the CG source.
-- Neutralization is raised from 1.9 to 2.4 times the pair's Cgd in the limiting stages and from 2.25 to 2.6
+- Neutralization is raised from 1.9 to 2.15 times the pair's Cgd in the limiting stages and from 2.25 to 2.6
   times in the buffer, which shapes the chain.
 - The buffer load rises from 230 to 245 ohm to recover the gain that the unit devices cost at ss_hot_lowr.
 - The current sources' degeneration falls from 50 to 35 ohm, with the masters' resistors scaled alike, so
   that the sources stay in saturation at ss_hot.
-- The peaking inductors are re-sized on the extracted output node, from 4.8 to 4.6 nH.
+- The peaking inductors are re-sized on the extracted output node, from 4.8 to 4.4 nH.
+- The TIA outputs lose their 10 fF wire estimate, because the drawn core's extracted output buses replace it.

@@ -33,20 +33,20 @@ The macro receives PRBS7 at 10 Gb/s with no bit error at all five corners. The t
 
 | Row | Limit | Worst figure | Where | Status | Source |
 |---|---|---|---|---|---|
-| Transimpedance at 100 MHz | at least 60 dBohm | 65.9 dBohm (73.5 at tt) | ss_hot_lowr | met | extracted core, signoff run |
-| -3 dB bandwidth | at least 5 GHz | 4.05 GHz (4.81 at tt) | ss_hot | missed | extracted core, signoff run |
-| Eye height, PRBS7, 200 uA pp | at least 250 mV | 264 mV (641 at tt) | ss_hot_lowr | met | extracted core, signoff run |
-| Eye height, 8 mismatch samples | at least 250 mV | 241 mV (1 of 8 below) | tt | missed | extracted core, signoff run |
-| Input-referred noise | at most 3 uA | 2.78 uA (2.52 at tt) | ff_hot | met | extracted core, signoff run |
-| Wake-up | at most 30 ns | 9.0 ns | ss_hot_lowr | met | extracted core, signoff run |
+| Transimpedance at 100 MHz | at least 60 dBohm | 65.8 dBohm (73.5 at tt) | ss_hot_lowr | met | extracted core, signoff run |
+| -3 dB bandwidth | at least 5 GHz | 4.01 GHz (4.75 at tt) | ss_hot | missed | extracted core, signoff run |
+| Eye height, PRBS7, 200 uA pp | at least 250 mV | 267 mV (655 at tt) | ss_hot_lowr | met | extracted core, signoff run |
+| Eye height, 8 mismatch samples | at least 250 mV | 262 mV (the other seven 472 to 616) | tt | met | extracted core, signoff run |
+| Input-referred noise | at most 3 uA | 2.74 uA (2.45 at tt) | ff_hot | met | extracted core, signoff run |
+| Wake-up | at most 30 ns | 8.9 ns | ss_hot_lowr | met | extracted core, signoff run |
 | Power-down current | at most 10 uA | 4.3 uA | ff_hot | met | extracted core, signoff run |
 | Active power | at most 50 mW | 18.6 mW | tt | met | extracted core, signoff run |
 | Bit errors | 0 | 0 | every corner | met | extracted core, signoff run |
 | Model bandwidth against transistors | at most 10% | not built | | open | |
 
-The stretch rows (6.5 GHz, 2 uA) are missed. The bandwidth and the eye under mismatch are open after three recorded attempts each, with their analysis in `doc/notes/bandwidth-budget.md` and `doc/notes/offset-attempts.md`. Open items, with their reasons, are listed in `signoff/pending`.
+The stretch rows (6.5 GHz, 2 uA) are missed. The bandwidth is open after three recorded cuts, with its analysis in `doc/notes/bandwidth-budget.md`. The eye under mismatch holds by only 12 mV in its weakest sample, and the attempts at the offset behind it are in `doc/notes/offset-attempts.md`. Open items, with their reasons, are listed in `signoff/pending`.
 
-The drawn core is 12,769 um2, DRC clean and LVS matched (`signoff run signoff/tia_core.toml`). Extraction takes the TIA loaded by LA1 from 5.97 to 5.41 GHz at ss_hot, and the macro from 4.23 to 4.05 GHz. The untrimmed input-referred offset has a sigma of 27.9 uA on the extracted core and 27.1 uA on the schematic (`make offset`, 100 samples at tt), against the plan's goal of 10 uA.
+The drawn core is 12,769 um2, DRC clean and LVS matched (`signoff run signoff/tia_core.toml`). Extraction takes the TIA loaded by LA1 from 6.13 to 5.49 GHz at ss_hot, and the macro from 4.20 to 4.01 GHz. The untrimmed input-referred offset has a sigma of 27.7 uA on the extracted core and 27.1 uA on the schematic (`make offset`, 100 samples at tt), against the plan's goal of 10 uA.
 
 | Document | Contents |
 |---|---|

@@ -4,4 +4,4 @@ With neutralization capacitors at 2.75 times the pair's Cgd, LA1's gain peaking 
 
 The block bench source now copies the TIA output as simulated (about 232 ohm in parallel with 35 fF from 1 to 4 GHz), the bench prints peaking from the source and a step overshoot, and the capacitors fell to 1.9 times Cgd (LA) and 2.25 times (buffer). The worst case is now 0.6 dB and 11% overshoot at ss_cold. It cost 0.25 GHz of macro bandwidth at ss_hot.
 
-In the third cut the neutralization went back up, to 2.4 times Cgd in the LA stages and 2.6 times in the buffer, to shape the chain for the ss_hot_lowr eye (doc/notes/bandwidth-budget.md). The chain now overshoots 22% at ss_cold, and LA2 32% at ff, 1.32 V, -40 C with high rppd, where its late ringing is 2.9% of the step and decays (block benches, `make blocks` and `make crossings`). That crossing is the limit of this neutralization.
+In the third cut the neutralization went up to 2.15 times Cgd in the LA stages and 2.6 times in the buffer, to shape the chain for the ss_hot_lowr eye (doc/notes/bandwidth-budget.md). The block benches' overshoot and ringing at every corner and crossing are in doc/blocks.rst. A step to 2.4 times in the LA stages overshot 32% in LA2 at ff, 1.32 V and -40 C with high rppd (`make crossings`), and was not kept (doc/notes/peaking-inductor.md).
