@@ -95,7 +95,7 @@ Plan before the first cut
      - moderate
      - The 80 ns wake bench is the longest run, about 9 minutes.
      - The wake bench was 50 ns. It now records 150 ns, so that a failed hold switch gives a figure, with 4 ps
-       steps. All of CI took 11 minutes on 8 cores, about 7 of them in the macro's rows.
+       steps. All of CI took 10 minutes on 8 cores, about 6 of them in the macro's rows.
      - CI wall time, in the README.
    * - C1
      - serious

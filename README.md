@@ -77,7 +77,7 @@ CI also plants two deliberate faults, each in a copy of the project: `tests/faul
 
 Two longer runs stay out of CI, and their results are recorded in doc/: `make offset` (100 mismatch samples at tt with the offset by group, about 30 CPU minutes) and `make crossings` (the block benches, operating point, transimpedance and power-down current at twelve crossings of the supply, temperature, process and passive ranges, about 3 CPU minutes). `make crossings` ends in error while a row misses at a crossing, after writing its page.
 
-CI (`.ci/run`, which installs the Python packages and calls `make check`) took 11 minutes on 8 cores on a clean clone of this landing. The wake-up bench sets that time: it records 150 ns, so that a macro whose hold switches fail still settles within the record and gives a figure.
+CI (`.ci/run`, which installs the Python packages and calls `make check`) took 10 minutes on 8 cores on a clean clone of this landing. The wake-up bench sets that time: it records 150 ns, so that a macro whose hold switches fail still settles within the record and gives a figure.
 
 ## Tools
 
