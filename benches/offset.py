@@ -31,18 +31,22 @@ def pairs(ends):
 
 # Magic writes a finger's drain and source in either order, so the two ends of a device are a set.
 def transistor(master, gates=None, ends=None):
+    wanted = None if ends is None else pairs(ends)
+
     def rule(device):
         if device.cell != CORE or device.master != master or len(device.nodes) != 4:
             return False
         drain, gate, source, _ = device.nodes
-        return (gates is None or gate in gates) and (ends is None or {drain, source} in pairs(ends))
+        return (gates is None or gate in gates) and (wanted is None or {drain, source} in wanted)
     return rule
 
 
 def resistor(ends):
+    wanted = pairs(ends)
+
     def rule(device):
         return (device.cell == CORE and device.master == "rppd" and len(device.nodes) == 3
-                and set(device.nodes[:2]) in pairs(ends))
+                and set(device.nodes[:2]) in wanted)
     return rule
 
 

@@ -4,9 +4,9 @@ Block figures at the crossings of the ranges
 The receiver's blocks and the whole macro are simulated here at the crossings of the specification's
 supply, temperature, process and passive ranges, beyond the sign-off corners. Each block is loaded
 by its next stage as in its block bench. The operating point, transimpedance, bandwidth and
-power-down current are those of the macro. All figures are from the schematic, simulated with
-ngspice by ``make crossings`` (benches block_tia, block_la, block_buf, op, ac and pd once at each
-crossing), which writes this page.
+power-down current are those of the macro. The figures are from the extracted layout of tia_core and
+the schematics of the other blocks, simulated with ngspice by ``make crossings`` (benches block_tia,
+block_la, block_buf, op, ac and pd once at each crossing), which writes this page.
 
 Crossings
 ---------

@@ -60,8 +60,8 @@ FROM_VALUES = [figure for columns in (GAIN_COLUMNS, BIAS_COLUMNS, MACRO_COLUMNS)
 
 
 def read_configuration(path, root):
-    """(the file's own corners in order, every corner, every [[spec]] row), includes followed"""
-    corners, rows = {}, {}
+    """(the file's own corners in order, every corner, every [[spec]] row, the drawn cells), includes followed"""
+    corners, rows, drawn = {}, {}, []
 
     def visit(file):
         if not file.is_file():
@@ -79,12 +79,13 @@ def read_configuration(path, root):
             own.append(corner["name"])
         for row in data.get("spec", []):
             rows[row["name"]] = row
+        drawn.extend(cell["name"] for cell in data.get("cell", []) if cell.get("layout"))
         return own
 
     crossings = visit(Path(path))
     if not crossings:
         raise MeasureError(f"{path} defines no corner of its own")
-    return crossings, corners, rows
+    return crossings, corners, rows, drawn
 
 
 def read_values(path):
@@ -157,7 +158,7 @@ def miss(value, bound):
 
 
 def collect(configuration, build, root):
-    crossings, corners, rows = read_configuration(configuration, root)
+    crossings, corners, rows, drawn = read_configuration(configuration, root)
     values, netlists = read_values(Path(build) / "spec" / "values.csv")
 
     strays = sorted({corner for _, corner in values} - set(crossings))
@@ -174,7 +175,7 @@ def collect(configuration, build, root):
         show = Path(build) / "spec" / "op" / corner / "show.txt"
         found.update(macro_operating_point(show, found["saturation_margin"]))
         figures[corner] = found
-    return crossings, corners, limits(rows), figures, netlists
+    return crossings, corners, limits(rows), figures, netlists, drawn
 
 
 def list_table(headings, lines):
@@ -204,8 +205,12 @@ def bound_text(bound, with_unit=True):
     return " and ".join(parts)
 
 
-def page(crossings, corners, bounds, figures, netlists):
-    if netlists == {"schematic"}:
+def page(crossings, corners, bounds, figures, netlists, drawn):
+    # signoff labels a run "schematic" while any block is one, so the drawn cells come from the configuration
+    if netlists == {"schematic"} and drawn:
+        source = (f"The figures are from the extracted layout of {', '.join(drawn)} "
+                  f"and the schematics of the other blocks")
+    elif netlists == {"schematic"}:
         source = "All figures are from the schematic"
     else:
         source = f"The figures are from these netlists: {', '.join(sorted(netlists))}"
@@ -223,8 +228,9 @@ def page(crossings, corners, bounds, figures, netlists):
             for _, figure, decimals in columns:
                 value = figures[name][figure]
                 cell = f"{value:.{decimals}f}"
-                if figure in bounds and miss(value, bounds[figure]):
-                    cell += f" (**{miss(value, bounds[figure])}**)"
+                reason = miss(value, bounds[figure]) if figure in bounds else None
+                if reason:
+                    cell += f" (**{reason}**)"
                 line.append(cell)
             lines.append(line)
         return lines

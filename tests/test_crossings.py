@@ -165,6 +165,15 @@ def test_block_figures_and_crossings(project):
     assert "The bandwidth row (at least 5 GHz) is missed at fast_hot." in sentences
 
 
+def test_drawn_cells_named(project):
+    configuration = project / "crossings.toml"
+    configuration.write_text(CONFIGURATION + '\n[[cell]]\nname = "tia_core"\nlayout = "core.gds"\n'
+                             '\n[[cell]]\nname = "la_stage"\nlayout = ""\n')
+    sentences = prose(make_page(project))
+    assert "The figures are from the extracted layout of tia_core and the schematics of the other blocks" in sentences
+    assert "All figures are from the schematic" not in sentences
+
+
 def test_miss_at_every_crossing(project):
     figures = {**FIGURES, "slow_cold": {**FIGURES["slow_cold"], "bandwidth": 4.99}}
     write_values(project, value_lines(figures))
@@ -240,7 +249,8 @@ def test_command_line(project):
 
 
 def test_project_configuration():
-    own, corners, rows = read_configuration(ROOT / "benches" / "crossings.toml", ROOT)
+    own, corners, rows, drawn = read_configuration(ROOT / "benches" / "crossings.toml", ROOT)
+    assert drawn == ["tia_core"]
     assert len(own) == 12
     assert not {"tt", "ss_cold", "ss_hot", "ss_hot_lowr", "ff_hot"} & set(own)
     assert {corners[name]["process"] for name in own} == {"ss", "ff", "sf", "fs"}
