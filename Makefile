@@ -2,16 +2,25 @@ PYTHON ?= python3
 CONFIG := signoff/rx.toml
 CORNER ?= tt
 
-.PHONY: check test layout signoff margins blocks stimulus eye sim offset crossings clean
+.PHONY: check test model layout signoff margins blocks stimulus eye sim offset crossings records plots characteristics clean
 
 CORNERS := tt,ss_cold,ss_hot,ss_hot_lowr,ff_hot
 CROSSINGS := ss_108_cold,ff_108_hot,ss_108_cold_lowr,ss_108_hot_lowr,ff_108_cold_highr,ff_108_hot_highr,ff_132_cold_highr,ff_132_hot_highr,sf_108_cold,sf_108_hot,fs_108_cold,fs_108_hot
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+comma := ,
+PLOT_CORNERS := $(subst $(comma), ,$(CORNERS))
 
-check: test layout signoff margins blocks
+check: model test layout signoff margins blocks
 
-test:
+test: model
 	$(PYTHON) -m pytest -q tests
+
+# the Verilog-A receiver model, compiled with OpenVAF
+model: build/model/sitlume_rx.osdi
+
+build/model/sitlume_rx.osdi: model/sitlume_rx.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 # the drawn TIA core; CI needs only the GDS, the PNG is committed
 layout: build/gds/tia_core.gds
@@ -22,7 +31,7 @@ build/gds/tia_core.gds: layout/tia_core.py
 layout/tia_core.png: build/gds/tia_core.gds layout/plot.py
 	$(PYTHON) layout/plot.py build/gds/tia_core.gds $@
 
-signoff: layout
+signoff: model layout
 	signoff run $(CONFIG)
 	signoff run signoff/tia_core.toml
 
@@ -41,7 +50,8 @@ stimulus:
 # the plot is drawn even when a row misses, and make then fails with signoff's status
 eye:
 	status=0; signoff sim $(CONFIG) eye --corner $(CORNER) --samples 0 || status=$$?; \
-	$(PYTHON) -m measure.plot_eye build/signoff/rx.sim.eye/spec/eye/$(CORNER)/eye.txt doc/eye_$(CORNER).png && exit $$status
+	$(PYTHON) -m measure.plot_eye build/signoff/rx.sim.eye/spec/eye/$(CORNER)/eye.txt doc/plots/eye_$(CORNER).png && \
+	$(PYTHON) -m plots.compact doc/plots/eye_$(CORNER).png && exit $$status
 
 # one bench at one corner: make sim BENCH=ac CORNER=ss_hot
 sim:
@@ -57,6 +67,29 @@ offset:
 crossings:
 	status=0; signoff sim benches/crossings.toml block_tia block_la block_buf op ac pd --corner $(CROSSINGS) -j 4 --out build/crossings || status=$$?; \
 	$(PYTHON) -m measure.crossings benches/crossings.toml build/crossings doc/crossings.rst && exit $$status
+
+# long PRBS records and the sensitivity estimate on the model, fitted at each corner
+records: model layout
+	signoff sim $(CONFIG) model --corner $(CORNERS) -j 3 --out build/records/fit
+	$(PYTHON) -m model.records build/records/fit build/records/runs doc/records.rst --jobs 3
+
+# the datasheet's table of every row at every corner, from the last make signoff
+characteristics:
+	$(PYTHON) -m measure.characteristics $(CONFIG) build/signoff/rx/spec/values.csv doc/characteristics.rst
+
+# the datasheet's plots from the extracted core
+# the plots are drawn even when a row misses, and make then fails with signoff's status
+plots: layout
+	status=0; \
+	signoff sim benches/plots.toml ac noise_density --corner $(CORNERS) -j 2 --out build/plots/spectra || status=$$?; \
+	signoff sim benches/plots.toml eye --corner tt,ss_hot_lowr --samples 0 -j 2 --out build/plots/eye || status=$$?; \
+	signoff sim benches/plots.toml wake --corner tt -j 1 --out build/plots/wake || status=$$?; \
+	$(PYTHON) -m plots.transimpedance $(addprefix build/plots/spectra/spec/ac/,$(PLOT_CORNERS)) doc/plots/transimpedance.png && \
+	$(PYTHON) -m plots.noise_density $(addprefix build/plots/spectra/spec/noise_density/,$(PLOT_CORNERS)) doc/plots/noise_density.png && \
+	$(PYTHON) -m measure.plot_eye build/plots/eye/spec/eye/tt/eye.txt doc/plots/eye_tt.png && \
+	$(PYTHON) -m measure.plot_eye build/plots/eye/spec/eye/ss_hot_lowr/eye.txt doc/plots/eye_ss_hot_lowr.png && \
+	$(PYTHON) -m plots.compact doc/plots/eye_tt.png doc/plots/eye_ss_hot_lowr.png && \
+	$(PYTHON) -m plots.wake build/plots/wake/spec/wake/tt doc/plots/wake.png && exit $$status
 
 clean:
 	rm -rf build

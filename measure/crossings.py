@@ -59,7 +59,7 @@ FROM_VALUES = [figure for columns in (GAIN_COLUMNS, BIAS_COLUMNS, MACRO_COLUMNS)
                for _, figure, _ in columns if figure not in LA_TAILS]
 
 
-def read_configuration(path, root):
+def read_configuration(path, root, own_corners=True):
     """(the file's own corners in order, every corner, every [[spec]] row, the drawn cells), includes followed"""
     corners, rows, drawn = {}, {}, []
 
@@ -83,7 +83,7 @@ def read_configuration(path, root):
         return own
 
     crossings = visit(Path(path))
-    if not crossings:
+    if own_corners and not crossings:
         raise MeasureError(f"{path} defines no corner of its own")
     return crossings, corners, rows, drawn
 

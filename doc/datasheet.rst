@@ -1,0 +1,249 @@
+Sitlume datasheet
+=================
+
+Sitlume is a 10 Gb/s differential optical receiver front end for IHP SG13G2, delivered as a hard
+macro for the receive lanes of a short-reach 850 nm link chip. It takes the current of a flip-chip
+GaAs p-i-n photodiode, AC coupled on chip through a 4 pF cap_cmim capacitor, and delivers a CML
+differential signal to the CDR slicer of the link chip. A differential common-gate TIA with shunt
+inductive peaking converts the current, two resistively loaded NMOS limiting stages and a CML
+buffer bring it to full swing, and a bias block mirrors one reference current into every stage.
+An active-low power-down pin turns the macro off while holding the coupling-capacitor nodes at
+their operating bias, so that it wakes up in under 10 ns.
+
+Every figure on this page names its run and whether it comes from the model, the schematic or the
+extracted layout. The TIA core with its coupling capacitors is drawn, and the transistor figures
+are from the core extracted from that layout (capacitance only) with the limiting stages, buffer
+and bias block as schematics with estimated wire loads. We call that "extracted core" below.
+
+Block diagram
+-------------
+
+::
+
+                 4 pF                     peaking L, lumped
+    inp  o---||---+          +-----------+     +-----+     +-----+     +-----+
+                  +--------->| tia_core  |====>| LA1 |====>| LA2 |====>| buf |====> outp, outn
+    inn  o---||---+          +-----------+     +-----+     +-----+     +-----+       to the slicer
+                 4 pF              ^  hold, CG gate,       ^ tails      ^           ^
+                                   |  source and bleed     |            |           |
+    ibias o---------------+--------+-----------------------+------------+-----------+
+    pd_n  o-------------->|  bias: reference, CG replica, mirrors, power-down switches
+                          +---------------------------------------------------------
+
+The common-gate TIA sees the photodiode on ``inp`` and a matched 250 fF dummy on ``inn``, so its
+input is pseudo-differential. Each TIA load is an rppd resistor with a 4.4 nH peaking inductor in
+series (Q of 8 at 5 GHz), and a PMOS bleed beside it carries part of the CG current so that the
+TIA output can bias LA1 at 1.08 V and -40 C. The limiting stages and the buffer are NMOS pairs with
+rppd loads and cross-coupled neutralization capacitors.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - inp
+     - input
+     - photodiode anode, AC coupled inside the macro
+   * - inn
+     - input
+     - dummy input, to be loaded with 250 fF matching the photodiode
+   * - outp, outn
+     - output
+     - CML data to the slicer
+   * - ibias
+     - input
+     - 100 uA reference current, drawn out of the macro by an external sink
+   * - pd_n
+     - input
+     - power-down, active low, CMOS levels on vdd
+   * - vdd, vss
+     - supply
+     - 1.2 V nominal
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Supply vdd
+     - 1.08 V to 1.32 V
+   * - Temperature
+     - -40 C to 85 C
+   * - Reference current
+     - 100 uA sunk from ibias
+   * - Photodiode
+     - 250 fF, DC return and reverse bias outside the macro (10 kohm to vss on the bench)
+   * - Photocurrent
+     - 30 uA for a 0 and 230 uA for a 1 on the benches, 10 Gb/s NRZ
+   * - Load
+     - CDR slicer, an sg13_lv NMOS pair of 4/0.13 um a side on a 200 uA tail, behind 25 fF of
+       wire a side
+
+The sign-off corners are tt (1.2 V, 27 C), ss_cold (slow devices, 1.08 V, -40 C), ss_hot (slow,
+1.08 V, 85 C), ss_hot_lowr (slow devices with 10% low rppd, 1.08 V, 85 C) and ff_hot (fast, 1.32 V,
+85 C).
+
+Electrical characteristics
+--------------------------
+
+.. include:: characteristics.rst
+
+The bandwidth row is missed at every corner, and its three recorded cuts and their analysis are in
+``doc/notes/bandwidth-budget.md``. Each resistively loaded stage gives 13 to 15 GHz of
+gain-bandwidth at ss_hot, and the gain that ss_hot_lowr needs sets the stages' R C, so closing the
+row needs a new stage architecture. The eye under mismatch holds in every one of its 8 fixed-seed
+samples, but only by 12 mV in the weakest.
+
+Further figures
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Source and run
+   * - Input-referred offset from mismatch, untrimmed
+     - sigma 27.7 uA (27.1 uA on the schematic)
+     - extracted core, ``make offset`` (100 samples at tt)
+   * - BER-limited sensitivity, 1e-12
+     - 28 to 39 uA pp from noise alone, 45 to 62 uA pp with the model's intersymbol interference
+     - estimate from .noise on the extracted core, with the model, ``make records``
+   * - Long records, PRBS15 and 100,000 bits of PRBS31 with noise
+     - no bit error at any corner
+     - model, ``make records``
+   * - Active power
+     - 18.6 mW at tt
+     - extracted core, signoff run
+   * - Wake-up after pd_n rises
+     - 8.9 ns at worst (ss_hot_lowr), 7.9 ns at tt
+     - extracted core, signoff run
+   * - Power-down current
+     - 4.3 uA at worst (ff_hot)
+     - extracted core, signoff run
+   * - Drawn TIA core with coupling capacitors
+     - 12,769 um2, DRC clean, LVS matched
+     - layout, ``signoff run signoff/tia_core.toml``
+   * - Macro area, estimated
+     - 0.137 mm2, of which the two peaking inductors are 0.118 mm2
+     - estimate, ``python3 -m measure.area``
+
+The offset is the input-referred offset of the whole macro from device mismatch, untrimmed, with
+the photodiode's DC current stopped by the coupling capacitors. Its breakdown by group of devices
+on the extracted core, from the same 100 samples, is below. ``doc/offset.rst`` has the method, the
+schematic run and the attempts to reduce it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Sigma (uA)
+     - Share of the variance
+   * - TIA bleeds
+     - 12.4
+     - 20%
+   * - TIA current sources
+     - 14.4
+     - 27%
+   * - CG pair
+     - 1.5
+     - 0.3%
+   * - TIA loads
+     - 6.0
+     - 4.6%
+   * - LA1
+     - 17.5
+     - 40%
+   * - LA2
+     - 6.8
+     - 6.1%
+   * - buffer
+     - 2.3
+     - 0.7%
+   * - bias
+     - 0
+     - 0
+   * - whole macro
+     - 27.7
+     - 100%
+
+The sensitivity is an estimate from .noise, with a Q factor of 7.03 for a bit error ratio of 1e-12
+and the transistors' input-referred noise, and it does not count the offset. An offset of one
+sigma (27.7 uA) is comparable with the whole sensitivity, so the macro's sensitivity in use is set
+by its offset until an offset-cancellation loop is added. ``doc/records.rst`` has the figures at
+each corner, and a check of the estimate against errors counted in the model.
+
+The macro area is the drawn core plus the other blocks' device areas scaled by the drawn core's
+ratio of layout to device area (1.9), plus two 4-turn octagonal spirals of 193 um across with a 25
+um keep-out each, sized for 4.4 nH by the modified Wheeler expression. The spirals are not drawn.
+
+Plots
+-----
+
+.. figure:: plots/transimpedance.png
+
+   Transimpedance from the photodiode current to the differential output at the five corners, with
+   the -3 dB points marked (extracted core, ``make plots``).
+
+.. figure:: plots/noise_density.png
+
+   Input-referred noise current density at the five corners (extracted core, ``make plots``). It
+   rises below 10 MHz where the coupling high-pass cuts the transimpedance.
+
+.. figure:: plots/eye_tt.png
+
+   PRBS7 eye at tt, 200 uA pp (extracted core, ``make plots``).
+
+.. figure:: plots/eye_ss_hot_lowr.png
+
+   PRBS7 eye at ss_hot_lowr, the worst eye corner (extracted core, ``make plots``).
+
+.. figure:: plots/wake.png
+
+   Wake-up at tt on a 1010 input after pd_n rises (extracted core, ``make plots``). The output
+   stays flat for about 1.2 ns while the bias lines return, overshoots by about 28% and settles
+   within the 5 ps and 5% tolerance at 7.9 ns.
+
+.. figure:: ../layout/tia_core.png
+
+   The drawn TIA core with its two 4 pF coupling capacitors below the device array.
+
+Power-down
+----------
+
+With pd_n low, every branch from vdd is cut but the reference current, which the external sink
+keeps drawing, and the power-down row excludes it. The CG gates go to vss, and switches hold both
+CG source nodes, and so the inner plates of the coupling capacitors, at the voltage of a CG replica
+in the bias block, which is the operating bias of those nodes at every corner. When pd_n rises,
+the bias lines return from a reference that never stopped, and only the residual hold error decays
+through the coupling time constant.
+
+Behavioural model
+-----------------
+
+``model/sitlume_rx.va`` is a Verilog-A model of the receiver for OpenVAF, with its gain, poles,
+TIA peaking, limiting swing and input noise taken from block simulations at each corner in the same
+run. Its bandwidth agrees with the transistors' within 6% at every corner. ``doc/model.rst`` has its
+equations, its fitting and its parameters.
+
+What was not simulated
+----------------------
+
+- The peaking inductors are a lumped model (inductance, series resistance for a Q of 8 at 5 GHz,
+  10 fF to vss), because the kit has no inductor model for ngspice. Their layout, coupling and
+  substrate loss are not simulated, and extraction covers capacitance only.
+- The limiting stages, buffer and bias block are schematics with estimated wire loads.
+- No ESD protection, pad or bond wire is on the inputs or outputs, and no package.
+- The photodiode is an ideal current source with 250 fF. Its own noise, series resistance and
+  transit time are not modelled.
+- Supply noise, substrate coupling and crosstalk between lanes are not simulated.
+- The macro has no clocked logic. pd_n is decoded by two transistor-level inverters in the bias
+  block, so the specification's logic checks (self-checking bench, Icarus reset test, OpenROAD
+  flow, logic fault) have nothing to judge.
