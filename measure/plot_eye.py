@@ -1,4 +1,4 @@
-"""Eye diagram of eye.txt over the last PRBS7 period, as a small PNG."""
+"""Draws doc/plots/eye_CORNER.png, the eye over the last PRBS7 period: python3 -m measure.plot_eye EYE_TXT OUT_PNG (make eye, make plots)"""
 import sys
 
 import numpy as np
