@@ -235,10 +235,3 @@ def fit_noise(frequency, output_noise, measured, tia, total):
     got = np.trapezoid(model_power, frequency) / abs(value_at(frequency, total, 1e8)) ** 2
     densities *= wanted / got
     return float(np.sqrt(densities[0])), float(np.sqrt(densities[1])), float(np.max(np.abs(spread)))
-
-
-def integrated(frequency, density):
-    """root of the integral of density squared, trapezoidal on the sweep's points"""
-    frequency = np.real(frequency)
-    power = np.asarray(density, dtype=float) ** 2
-    return float(np.sqrt(np.sum(np.diff(frequency) * (power[1:] + power[:-1]) / 2)))
