@@ -94,7 +94,7 @@ Longer runs stay out of CI, and their results are recorded in doc/, failures too
 
 `make plots` and `make crossings` end in error while a row misses, after writing their output.
 
-CI (`.ci/run`, which installs the Python packages, checks the tools and calls `make check`) took 12 minutes on 8 cores on a clean clone of this landing. The wake-up bench and the planted faults set that time: the wake-up bench records 150 ns, so that a macro whose hold switches fail still settles within the record and gives a figure, and each fault reruns its row at every corner.
+CI (`.ci/run`, which installs the Python packages, checks the tools and calls `make check`) took 12 to 14 minutes on 8 cores in two runs on clean clones of this landing. The wake-up bench and the planted faults set that time: the wake-up bench records 150 ns, so that a macro whose hold switches fail still settles within the record and gives a figure, and each fault reruns its row at every corner.
 
 ## Tools
 
