@@ -12,12 +12,17 @@ STIM_DIR = Path(__file__).resolve().parent.parent / "benches" / "stim"
 COMMAND = "python3 -m measure.prbs"
 
 
+def prbs(order, tap, count):
+    """x^order + x^tap + 1 from an all-ones seed, the seed being the first order bits"""
+    bits = [1] * order
+    while len(bits) < count:
+        bits.append(bits[-tap] ^ bits[-order])
+    return np.array(bits[:count], dtype=int)
+
+
 def prbs7(count=127):
     """x^7 + x^6 + 1 from an all-ones seed, the seed being the first seven bits."""
-    bits = [1] * 7
-    while len(bits) < count:
-        bits.append(bits[-6] ^ bits[-7])
-    return np.array(bits[:count], dtype=int)
+    return prbs(7, 6, count)
 
 
 def alternating(count):

@@ -10,7 +10,7 @@ import numpy as np
 
 from measure.bandwidth import bandwidth
 from measure.spice import MeasureError, read_columns
-from model.fit import FitError, Parameters, fit_noise, fit_stage, fit_swing, fit_tia, model_response
+from model.fit import FitError, Parameters, fit_noise, fit_stage, fit_swing, fit_tia, model_response, value_at
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "model" / "decks"
@@ -41,14 +41,6 @@ def probe(values, name, deck):
     return values[name]
 
 
-def interpolate(frequency, response, at):
-    """complex response on other frequencies, linear in log frequency"""
-    frequency, at = np.log10(np.real(frequency)), np.log10(np.real(at))
-    if at[0] < frequency[0] or at[-1] > frequency[-1]:
-        raise BenchError("the noise sweep reaches beyond the ac sweep")
-    return np.interp(at, frequency, response.real) + 1j * np.interp(at, frequency, response.imag)
-
-
 def fit(folder):
     frequency, tia, macro = read_columns(folder / "macro_ac.txt", "frequency", "tia", "macro")
     chain_frequency, *chain = read_columns(folder / "chain_ac.txt", "frequency", "la1_in", "la1_out", "la2_out",
@@ -70,7 +62,7 @@ def fit(folder):
 
     partial = Parameters(**values, input_noise_density=0, tia_noise_density=0, output_common_mode=0)
     total, after = model_response(noise_frequency, partial)
-    measured = interpolate(frequency, macro, noise_frequency)
+    measured = value_at(frequency, macro, noise_frequency)
     values["input_noise_density"], values["tia_noise_density"], quality["noise"] = fit_noise(
         noise_frequency, output_noise, measured, total / after, total)
     return values, quality, (frequency, macro)

@@ -83,12 +83,13 @@ def model_response(frequency, parameters):
 
 
 def value_at(frequency, response, at):
-    """complex response interpolated at one frequency, in log frequency"""
-    frequency = np.real(frequency)
-    if not frequency[0] <= at <= frequency[-1]:
-        raise FitError(f"the sweep from {frequency[0]:g} to {frequency[-1]:g} Hz does not hold {at:g} Hz")
-    log = np.log10(frequency)
-    return (np.interp(np.log10(at), log, response.real) + 1j * np.interp(np.log10(at), log, response.imag))
+    """complex response at other frequencies (one or many), linear in log frequency"""
+    frequency, at = np.real(frequency), np.real(at)
+    if not frequency[0] <= np.min(at) <= np.max(at) <= frequency[-1]:
+        raise FitError(f"the sweep from {frequency[0]:g} to {frequency[-1]:g} Hz does not hold "
+                       f"{np.min(at):g} to {np.max(at):g} Hz")
+    log, wanted = np.log10(frequency), np.log10(at)
+    return np.interp(wanted, log, response.real) + 1j * np.interp(wanted, log, response.imag)
 
 
 def signed_gain(frequency, response, at=1e8):
@@ -101,15 +102,21 @@ def signed_gain(frequency, response, at=1e8):
     return abs(value) if value.real > 0 else -abs(value)
 
 
+def first_fall(frequency, response, drop_db):
+    """index of the first point above 100 MHz that lies drop_db below the 100 MHz value, or None"""
+    frequency = np.real(frequency)
+    level = 20 * np.log10(np.abs(response) / abs(value_at(frequency, response, 1e8)))
+    fallen = np.nonzero((frequency > 1e8) & (level < -drop_db))[0]
+    return fallen[0] if len(fallen) else None
+
+
 def band(frequency, response, low, drop_db):
     """frequencies from low up to where the magnitude has fallen drop_db below its 100 MHz value"""
     frequency = np.real(frequency)
-    reference = abs(value_at(frequency, response, 1e8))
-    level = 20 * np.log10(np.abs(response) / reference)
     inside = frequency >= low
-    fallen = np.nonzero((frequency > 1e8) & (level < -drop_db))[0]
-    if len(fallen):
-        inside &= frequency <= frequency[fallen[0]]
+    fallen = first_fall(frequency, response, drop_db)
+    if fallen is not None:
+        inside &= frequency <= frequency[fallen]
     if inside.sum() < 10:
         raise FitError(f"only {inside.sum()} points to fit between {low:g} Hz and the {drop_db} dB point")
     return inside
@@ -118,10 +125,8 @@ def band(frequency, response, low, drop_db):
 def corner_frequency(frequency, response, level_db):
     """first frequency above 100 MHz where the magnitude falls level_db below its 100 MHz value"""
     frequency = np.real(frequency)
-    reference = abs(value_at(frequency, response, 1e8))
-    level = 20 * np.log10(np.abs(response) / reference)
-    fallen = np.nonzero((frequency > 1e8) & (level < -level_db))[0]
-    return frequency[fallen[0]] if len(fallen) else frequency[-1]
+    fallen = first_fall(frequency, response, level_db)
+    return frequency[-1] if fallen is None else frequency[fallen]
 
 
 def solve(residual, start, lower, upper, what):

@@ -3,7 +3,6 @@ import argparse
 import json
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -12,12 +11,11 @@ import numpy as np
 from scipy.special import erfc, erfcinv
 
 from measure.eye import eye as prbs7_eye
-from measure.prbs import EDGE_PS, ONE_UA, UI_PS, ZERO_UA, prbs7, pwl_points
+from measure.prbs import EDGE_PS, ONE_UA, UI_PS, ZERO_UA, prbs, prbs7, pwl_points
+from model.bench import OSDI, BenchError
+from model.bench import simulate as run_deck
 from model.fit import Parameters, model_response
 
-ROOT = Path(__file__).resolve().parent.parent
-DECK = ROOT / "model" / "decks" / "record.sp"
-OSDI = ROOT / "build" / "model" / "sitlume_rx.osdi"
 COMMAND = "make records"
 
 STEP_PS = 5
@@ -39,14 +37,6 @@ RECORDS = {
 
 class RecordError(Exception):
     pass
-
-
-def prbs(order, tap, count):
-    """x^order + x^tap + 1 from an all-ones seed, the seed being the first order bits"""
-    bits = [1] * order
-    while len(bits) < count:
-        bits.append(bits[-tap] ^ bits[-order])
-    return np.array(bits[:count], dtype=int)
 
 
 def q_factor(ber):
@@ -137,12 +127,7 @@ def simulate(folder, parameters, time, current):
     np.savetxt(folder / "photocurrent.txt", np.column_stack([time, current]), fmt="%.7e")
     # ngspice folds a control line to lower case before it looks a variable up in the environment
     environment = dict(os.environ, MODEL_OSDI=str(OSDI), record_step=f"{STEP_PS}p", record_stop=f"{time[-1]:.6e}")
-    log = folder / "record.log"
-    with open(log, "w") as out:
-        status = subprocess.run(["ngspice", "-b", str(DECK)], cwd=folder, env=environment, stdout=out,
-                                stderr=subprocess.STDOUT).returncode
-    if status != 0 or re.search(r"^\s*error|simulation\(s\) aborted", log.read_text(), re.IGNORECASE | re.MULTILINE):
-        raise RecordError(f"ngspice failed on the record in {folder} (log {log})")
+    run_deck("record", folder, environment)
     output = folder / "record.txt"
     if not output.is_file():
         raise RecordError(f"{output} was not written")
@@ -319,6 +304,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         main()
-    except RecordError as error:
+    except (RecordError, BenchError) as error:
         print(f"model.records: {error}", file=sys.stderr)
         sys.exit(1)
