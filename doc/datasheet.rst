@@ -9,8 +9,8 @@ inductive peaking converts the current, two resistively loaded NMOS limiting sta
 buffer bring it to full swing, and a bias block mirrors one reference current into every stage.
 An active-low power-down pin turns the macro off while holding the coupling-capacitor nodes at
 their operating bias, so that it wakes up in under 25 ns. An offset-cancellation loop trims the
-input-referred offset from device mismatch to 1.5 uA or less with the input dark, and holds its
-correction as a digital code through power-down.
+input-referred offset from device mismatch to 1.5 uA or less with the input dark, at the supply and
+temperature of the search, and holds its correction as a digital code through power-down.
 
 Every figure on this page names its run and whether it comes from the model, the schematic or the
 extracted layout. The TIA core with its coupling capacitors is drawn, and the transistor figures
@@ -108,7 +108,9 @@ Operating conditions
    * - Photodiode
      - 250 fF, DC return and reverse bias outside the macro (10 kohm to vss on the bench)
    * - Photocurrent
-     - 30 uA for a 0 and 230 uA for a 1 on the benches, 10 Gb/s NRZ
+     - 30 uA for a 0 and 230 uA for a 1 on the benches, 10 Gb/s NRZ, with linear 30 ps edges (0 to
+       100%). The eye figures are for these edges. Slower edges give a smaller eye, and sufficiently
+       slow ones fail the eye row at ss_hot_lowr.
    * - Load
      - CDR slicer, an sg13_lv NMOS pair of 4/0.13 um a side on a 200 uA tail, behind 25 fF of
        wire a side
@@ -342,6 +344,10 @@ The logic's modes:
 A search must run with the input dark, because the loop reads the output's mean. A cal edge is the
 link chip's statement that it is, and cal_done stays low until the new code is in place. An even
 number of cal edges within one power-down cancel each other.
+
+The residual holds at the supply and temperature of the search. The held code does not follow later
+changes of either, and the residual then grows beyond 1.5 uA, so the link chip raises cal again after
+such a change.
 
 Behavioural model
 -----------------

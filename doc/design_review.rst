@@ -7,7 +7,7 @@ A second reading of the plan added four cases (C1 to C4), each checked with the 
 shows it. The first cut was then reviewed against its own netlists and waveforms (F1 to F9). Each change of
 architecture proposed since went to a reviewer who had only the specification and its plan section: AC coupling
 between LA1 and LA2 (P1 to P5), and the offset-cancellation loop with the bleeds in the limiting stages (L1 to
-L14). The built macro was reviewed too (H1 to H4, G1 to G5). Each table keeps the failing case, its severity,
+L14). The built macro was reviewed too (H1 to H5, G1 to G5). Each table keeps the failing case, its severity,
 what was done, and the test or run that covers it.
 
 Runs named ``signoff`` are rows of ``signoff run signoff/rx.toml`` (or ``signoff/tia_core.toml`` where named) and
@@ -315,6 +315,12 @@ was eased. G2 belongs to the four-lane array and G4 to tracking on data, and bot
        with every other row met was 4.30 GHz, with an inductor twice the flat value.
      - The row is out of reach, with three recorded cuts in doc/attempts/, and stays printed with its best figure.
      - ``signoff`` bandwidth row, printed unmet.
+   * - H5
+     - moderate
+     - The datasheet claimed the residual beyond its search's supply and temperature, and named no photocurrent
+       edges, on which the eye depends.
+     - Both stated in the datasheet.
+     - none; no run holds a code across a change or slows the edges.
    * - G1
      - serious
      - With cal_clk running in power-down, each clocked flip-flop draws 4.7 to 6.7 uA at 200 MHz and 1.32 V, so a
