@@ -111,7 +111,7 @@ Longer runs stay out of CI, and their results are recorded in doc/, failures too
 
 `make plots`, `make crossings` and `make calibrate-mc` end in error while a row or a sample misses, after writing their output.
 
-CI (`.ci/run`) checks the tools, builds the model, the logic and the layout, runs `make eye CORNER=tt` on one core beside `make check`, and prints `signoff/pending`. It ran whole on a clean clone of commit c4001ac with an empty HOME and passed in 4051 s (67.5 minutes) on 8 cores: the macro's sign-off rows took 2779 s, the five planted faults 1165 s (each caught), and the drawn core's sign-off, the operating-point margins and the block benches the rest. That is over the 40 minutes that this version was to keep CI within, and over the 30 that CI aims at. The rows are bound by CPU time, about 360 CPU minutes on 8 cores, and the 33 runs of the calibrating eye bench that they need (five corners, 8 mismatch seeds at each of tt, ss_hot and ss_hot_lowr, 2 at each of ss_cold and ff_hot) take about 215 of them at 6.5 minutes each; the faults run side by side, and the wake-up fault's five faulty runs of 7 to 8 minutes set their length. doc/notes/ci-time.md gives the steps that took each bench down and what each costs now.
+CI (`.ci/run`) checks the tools, builds the model, the logic and the layout, runs `make eye CORNER=tt` on one core beside `make check`, and prints `signoff/pending`. It ran whole on a clean clone of commit f1f204b with an empty HOME and passed in 1884 s (31.4 minutes) on 8 cores with nothing else running: the macro's sign-off rows took 1297 s, the five planted faults 538 s (each caught), and the drawn core's sign-off, the operating-point margins and the block benches the rest, 196 CPU minutes in all. That is within the 40 minutes that this version was to keep CI within, though not the 30 that CI aims at. The same benches took 4051 s and about 360 CPU minutes on a clean clone of c4001ac, and CI at the landing of 855c3fd took 4854 s, so the time depends on the machine that runs it, and the ci_time row in `signoff/pending` stays open until CI at landing is within 40 minutes. The rows are bound by CPU time, most of it the 33 runs of the calibrating eye bench that they need (five corners, 8 mismatch seeds at each of tt, ss_hot and ss_hot_lowr, 2 at each of ss_cold and ff_hot); the faults run side by side, and the wake-up fault's five faulty runs set their length. doc/notes/ci-time.md gives the steps that took each bench down and what each costs.
 
 ## Tools
 

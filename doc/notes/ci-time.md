@@ -25,3 +25,4 @@ The third whole run, on a clean clone of c4001ac with an empty HOME, passed in 4
 
 That is about 360 CPU minutes, 45 minutes on 8 cores, of which the eye runs that the rows need (five corners, 8 mismatch seeds at each of tt, ss_hot and ss_hot_lowr, 2 at each of ss_cold and ff_hot) are 27 minutes alone. The faults run side by side but take about two runs at a time each, so the wake-up fault's five faulty runs of 7 to 8 minutes, three after one another, set their 19 minutes. Not met: CI within 40 minutes. What is left to try: a wake-up bench on trapezoidal steps (scratch runs at 10 ps moved the figure by 0.6 ns at tt and ff_hot, against 4 ps on gear, and were not timed alone), shorter comparator ramps at a coarser resolution, and a DAC transfer bench apart from its noise, drift and wake-up for the mismatch samples.
 
+A fourth whole run, on a clean clone of f1f204b (since c4001ac only documents, tests, page writers and benches/offset.py, which CI does not run, changed) with an empty HOME and nothing else running on the 8 cores, passed in 1884 s: sign-off rows 1297 s, the five faults 538 s, 196 CPU minutes in all by `time`, against about 360 for the same benches in the third run. CI at the landing of 855c3fd took 4854 s. The wall time follows the machine that runs CI, so one run within 40 minutes does not close it; the ci_time row in signoff/pending stays open until CI at landing is within it.
